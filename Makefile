@@ -1,0 +1,82 @@
+# lofty-pulse build: netlists, layouts, own checks and sign-off
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
+PYTHON_EXE ?= python3
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+
+# xschem wants a writable ~/.xschem, so it gets a home of its own under build/
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+
+DRAWN := lfc_integrator
+SCHEMATICS := lfc_integrator
+
+NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
+GDS := $(DRAWN:%=build/gds/%.gds)
+
+.PHONY: all test unit netlist layout check-spec check-guard signoff pending study-switch clean
+
+all: netlist layout check-spec check-guard signoff
+
+test: unit
+	$(MAKE) all
+
+unit: layout
+	tclsh tests/all.tcl
+
+netlist: $(NETLISTS)
+
+layout: $(GDS)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	cd $(@D) && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set top_is_subckt 1' \
+		--rcfile $(XSCHEMRC) -o . $(CURDIR)/$< > xschem.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { echo "netlist: no .subckt $* in $@"; exit 1; }
+
+build/gds/%.gds: layout/%.tcl layout/common.tcl design/lfc.sizes.tcl
+	@mkdir -p build/gds build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout: Magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
+
+check-spec:
+	tclsh tool/check_spec.tcl spec/lfc.tcl signoff/lfc.limits.toml signoff/lfc_full.limits.toml
+	tclsh tool/check_spec.tcl spec/bias.tcl signoff/bias.limits.toml
+
+check-guard: build/gds/lfc_integrator.gds
+	$(PYTHON_EXE) checks/guard_ring.py $< lfc_integrator
+
+# Both configurations run whole, and either failing fails the target
+signoff: netlist layout
+	@status=0; \
+	signoff run signoff/lfc.toml || status=1; \
+	signoff run signoff/bias.toml || status=1; \
+	exit $$status
+
+# Hand sizing of the integrator's reset switch: settling and leakage at the corners
+SWITCH_POINTS := ss,3.0,125,1.0 ss,3.0,125,2.0 ff,3.6,125,1.0 ff,3.6,125,2.0 tt,3.3,27,1.0
+
+study-switch: build/netlist/lfc_integrator.spice
+	@for point in $(SWITCH_POINTS); do \
+		set -- $$(echo $$point | tr , ' '); \
+		dir=build/study/switch/$$1_$$2_$$3_$$4; mkdir -p $$dir; \
+		cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
+		printf '.lib cornerMOShv.lib mos_%s\n.lib cornerCAP.lib cap_typ\n.temp %s\n.param supply=%s node=%s\n' \
+			$$1 $$3 $$2 $$4 > $$dir/corner.inc; \
+		( cd $$dir && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/integrator_switch.sp > run.log 2>&1 ) \
+			|| { echo "study-switch: ngspice failed at $$point"; exit 1; }; \
+		settle=$$(awk '/^settle_ns =/ {print $$3}' $$dir/run.log); \
+		leak=$$(awk '/^leak_pa =/ {print $$3}' $$dir/run.log); \
+		estimate=$$(awk '/^estimate_ns =/ {print $$3}' $$dir/run.log); \
+		[ -n "$$settle" ] && [ -n "$$leak" ] && [ -n "$$estimate" ] || { echo "study-switch: no figures at $$point"; exit 1; }; \
+		printf '%-4s %s V %4s C  node %s V  settle %6.1f ns (R C ln 1000: %6.1f ns)  leakage %6.1f pA\n' \
+			$$1 $$2 $$3 $$4 $$settle $$estimate $$leak; \
+	done
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan had two sets of findings before design work on each part: the first review of the plan, and a second set of cases that changed it. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row marked *open* has no covering test yet, and its part is on ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - ``TRIP`` held across the non-overlap gap meets the next phase, so ``RST`` pulses twice, the divider toggles twice per conversion and the gain reads about 187 Hz/nA instead of 94.
+     - high
+     - ``TRIP`` returns to zero in every gap, drives ``RST`` directly, and the divider toggles on its rising edge.
+     - open: gain bench at three corners and a control bench that counts ``RST`` pulses per conversion
+   * - R2
+     - 30 fF more on the node moves the INL from 0.21 to 0.67 % FS, and the half period at 50 nA moves in 0.5 us steps, so neither INL nor the supply gain change can be predicted within a factor of two.
+     - medium
+     - The recipe predicts the frequency at each INL point (held within 5 %) and upper bounds for INL and supply gain change (held one-sided).
+     - open: ``lofty-pulse compare`` and its tests
+   * - R3
+     - Tables that stop at VDS 2.5 V with the bulk on the source miss the reference's PMOS at VSD 2.7 to 3.0 V and the input pair 1.5 V above its well, which needs 0.36 V more VSG at ss and -40 C.
+     - high
+     - Tables to VDS 3.6 V with VSB steps of 0, 0.5, 1.0 and 1.5 V.
+     - open: table tests and a lookup at VSD 2.9 V against an ngspice operating point
+   * - R4
+     - At 50 nA with 5.3 to 5.5 pF, nine rising edges of ``OUT`` need 1.83 to 2.1 ms, longer than the planned bench.
+     - high
+     - ``.ic`` start state and a stop time of 17 conversions at the lowest admitted gain plus 10 %, and a stopped converter prints zero.
+     - open: gain bench at ``ss_3v0_125c`` and a bench test on a stopped converter
+   * - R5
+     - A fault planted in the sizes file is overwritten by a build that reruns the sizer, or rejected by the committed-equals-fresh check, so it is never caught.
+     - high
+     - Fault builds rerun only the netlister and Magic (``make -B netlist layout``).
+     - ``guard_ring_deleted`` and ``cmim_halved_lvs`` in the fault stage of ``signoff run signoff/lfc.toml``; the three sizes-file faults are open
+   * - R6
+     - A metal short across the reset switch joins ports ``NODE`` and ``VRESET``, and extraction stops instead of failing the gain row.
+     - medium
+     - ``reset_stuck_closed`` holds the switch closed through its gates in both views.
+     - open: fault ``reset_stuck_closed``
+   * - R7
+     - Predictions keyed by corner alone cannot be found among signoff's labels (``tt temp=125``, area without a corner, offset as two figures).
+     - medium
+     - Predictions at each row's locked points, matched on signoff's labels, with offset as two ordered figures.
+     - open: ``lofty-pulse compare`` tests with a fixture ``values.csv``
+   * - R8
+     - ``lfc_bias`` has no layout in the first release, so its rows stay pending and no release can be cut.
+     - medium
+     - The first release waits for the bias layout.
+     - open: release run
+   * - R9
+     - At the planned costs CI needed 56 CPU-minutes on two cores before build, DRC and LVS.
+     - high
+     - Gain at each corner's own supply, supply gain change in characterisation, short INL form in CI, biased offset at the typical corner only.
+     - open: ``doc/reports/simulation-cost.md`` and the CI time of each landing
+   * - R10
+     - The 60-transistor proxy cost 34 to 125 ms per clock period against the 25 ms planned.
+     - medium
+     - Plan with 40 ms, measure the first clocked cell, and revisit the plan above 50 ms.
+     - open: ``doc/reports/simulation-cost.md``
+   * - R11
+     - The INL command starts eleven processes but counts as one core, and the 1 nA bench needs 68 to 300 minutes against signoff's 30-minute run limit.
+     - high
+     - INL counted as eleven cores, points started longest first, ``minutes`` set from the measured cost; 1 nA only in characterisation.
+     - open: INL bench log and characterisation report
+   * - R12
+     - On a finer capacitance grid with the comparator delay swept, the staircase's worst INL at 0.5 us decisions is 1.06 % FS rather than 0.83 %.
+     - low
+     - Table recomputed; the design still meets 1.5 % FS.
+     - open: INL row at three corners
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification. Nothing was simulated for them. The staircase arithmetic of S2 was checked against the architecture's own table, which gives up to 1.80 % FS at 1 us decision spacing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A reference left in its zero-current state after the 10 us ramp settles to 5 nA of leakage, which the start-up row accepts as its final value, and the other bias benches can start from the live DC solution, so a dead chip passes.
+     - high
+     - The start-up bench fails unless the final current lies within 0.5 to 2.5 uA, and runs again with a 10 ms ramp.
+     - open: start-up bench (``lfc_bias`` not built)
+   * - S2
+     - With two latches and offsets of +5 and -5 mV, the +5 mV latch trips first at every current, decisions fall 1 us apart, and the endpoint INL reaches 1.65 % FS at 90 nA. Neither the INL bench (no mismatch) nor the offset bench (sees the first latch only) fails.
+     - high
+     - One latch, clocked by ``PHI1 or PHI2``, makes every decision.
+     - open: ``lfc_comparator`` not built; rule in ``doc/design.md``
+   * - S3
+     - ``supply_current`` is measured with an ideal 1 uA ``IBIAS``. A converter drawing 70 uA in mirrors scaled from ``IBIAS`` reads 80 uA there, but 185 uA with a reference at 2.5 uA, which its own row allows.
+     - high
+     - The ``biased`` bench also prints ``idd_ua``, held to the specification's 100 uA by the row ``biased_supply_current`` of ``signoff/bias.toml``.
+     - open: ``biased`` bench (``lfc_bias`` not built)
+   * - S4
+     - The reference is signed off only at hot with high resistance and cold with low resistance, where mobility and resistor spread cancel. A design at 0.85 uA typical reads about 0.48 uA cold with high resistance, below the 0.5 uA limit.
+     - high
+     - ``signoff/bias_full.toml`` runs the current and start-up benches at the crossings and at -40 C and 125 C against both resistor extremes.
+     - open: ``signoff/bias_full.toml`` has no benches yet

@@ -1,0 +1,3 @@
+# Case: unbalanced braces
+set sizes {
+    lfc_integrator {

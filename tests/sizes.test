@@ -1,0 +1,53 @@
+package require tcltest
+namespace import ::tcltest::*
+source tool/sizes.tcl
+
+set cases tests/cases/sizes
+set schematic xschem/lfc_integrator.sch
+
+test sizes-1 {committed sizes equal the integrator schematic} -body {
+    ::lofty::sizes::compare design/lfc.sizes.tcl $schematic lfc_integrator
+} -result {}
+
+test sizes-2 {a width 5 ppm off is reported} -body {
+    ::lofty::sizes::compare $cases/wide.sizes.tcl $schematic lfc_integrator
+} -result {{lfc_integrator MN: w 2.00001 in sizes, 2.0u in schematic}}
+
+test sizes-3 {a device missing from the sizes file is reported} -body {
+    ::lofty::sizes::compare $cases/missing.sizes.tcl $schematic lfc_integrator
+} -result {{lfc_integrator C2: in the schematic, not in the sizes file}}
+
+test sizes-4 {a device missing from the schematic is reported} -body {
+    ::lofty::sizes::compare $cases/extra.sizes.tcl $schematic lfc_integrator
+} -result {{lfc_integrator C3: in the sizes file, not in the schematic}}
+
+test sizes-5 {a garbled sizes file is an error} -body {
+    ::lofty::sizes::compare $cases/garbled.sizes.tcl $schematic lfc_integrator
+} -returnCodes error -match glob -result {sizes file *}
+
+test sizes-6 {a missing sizes file is an error} -body {
+    ::lofty::sizes::compare $cases/none.sizes.tcl $schematic lfc_integrator
+} -returnCodes error -match glob -result {*not readable}
+
+test sizes-7 {a missing schematic is an error} -body {
+    ::lofty::sizes::compare $cases/clean.sizes.tcl $cases/none.sch lfc_integrator
+} -returnCodes error -match glob -result {*not readable}
+
+test sizes-8 {an unknown cell is an error} -body {
+    ::lofty::sizes::compare $cases/clean.sizes.tcl $schematic lfc_nothing
+} -returnCodes error -match glob -result {*no cell lfc_nothing}
+
+test sizes-9 {a finger count that is no integer is an error} -body {
+    ::lofty::sizes::compare $cases/clean.sizes.tcl $cases/bad_ng.sch lfc_integrator
+} -returnCodes error -match glob -result {*ng 'x' is no integer}
+
+test sizes-10 {a width with an unknown unit is an error} -body {
+    ::lofty::sizes::compare $cases/clean.sizes.tcl $cases/bad_unit.sch lfc_integrator
+} -returnCodes error -match glob -result {unreadable value '4.0q'}
+
+test sizes-11 {the hand-set PMOS switch stays under 8 um} -body {
+    set sizes [::lofty::sizes::load design/lfc.sizes.tcl]
+    expr {[dict get $sizes lfc_integrator MP w] < 8.0}
+} -result 1
+
+cleanupTests
