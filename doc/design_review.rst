@@ -79,7 +79,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan and the specification. Nothing was simulated for them. The staircase arithmetic of S2 was checked against the architecture's own table, which gives up to 1.80 % FS at 1 us decision spacing.
+These cases were found by reading the plan and the specification, and nothing was simulated for them. We recomputed the endpoint fit of S2 from its three frequencies (9090.9, 8333.3 and 467.7 Hz give 1.65 % FS at 90 nA), and the staircase table of the plan gives up to 1.80 % FS at 1 us decision spacing.
 
 .. list-table::
    :header-rows: 1
@@ -93,8 +93,8 @@ These cases were found by reading the plan and the specification. Nothing was si
    * - S1
      - A reference left in its zero-current state after the 10 us ramp settles to 5 nA of leakage, which the start-up row accepts as its final value, and the other bias benches can start from the live DC solution, so a dead chip passes.
      - high
-     - The start-up bench fails unless the final current lies within 0.5 to 2.5 uA, and runs again with a 10 ms ramp.
-     - open: start-up bench (``lfc_bias`` not built)
+     - The start-up bench also prints its final current, held to 0.5 to 2.5 uA by ``startup_current``, and a 10 ms ramp bench is held the same way by ``startup_slow_current`` (amended by D1).
+     - open: start-up benches (``lfc_bias`` not built)
    * - S2
      - With two latches and offsets of +5 and -5 mV, the +5 mV latch trips first at every current, decisions fall 1 us apart, and the endpoint INL reaches 1.65 % FS at 90 nA. Neither the INL bench (no mismatch) nor the offset bench (sees the first latch only) fails.
      - high
@@ -110,3 +110,48 @@ These cases were found by reading the plan and the specification. Nothing was si
      - high
      - ``signoff/bias_full.toml`` runs the current and start-up benches at the crossings and at -40 C and 125 C against both resistor extremes.
      - open: ``signoff/bias_full.toml`` has no benches yet
+
+Review of the changed plan
+--------------------------
+
+The changes of the second set were given to a reviewer with the requirements and nothing else. The reviewer built a stand-in beta multiplier (W 2 um, L 4 um, 1:4, rppd of 350 um, one start-up transistor, 1.22 uA at tt), because the bias cell is not designed yet, and ran its operating points at 16 corner and supply settings and its start-up on 10 us and 10 ms ramps. The latch figures are hand calculations. The single latch of S2 held in every case worked: the reset of the latch and of ``RST`` takes 1 to 2 ns of the 20 ns gap, regeneration about 0.6 ns, and kickback about 0.6 mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Timed from the start of a 10 ms ramp, the stand-in reference reaches 5 % of its final current after 5,420 us (tt, 3.0 V), so a start-up row run on that ramp can never meet 20 us.
+     - high
+     - Only the 10 us ramp is timed. The 10 ms bench ``startupslow`` prints its final current alone, held to 0.5 to 2.5 uA by ``startup_slow_current``.
+     - open: ``startup`` and ``startupslow`` benches
+   * - D2
+     - With its start-up transistor deleted, the stand-in still reaches full current on the 10 ms ramp (1.215 uA at tt), because leakage starts the loop, so the slow ramp cannot show a missing start-up circuit.
+     - medium
+     - Fault ``startup_deleted`` must fail ``spec:startup`` on the 10 us ramp, where the stand-in without it stayed at 33 pA at ff, -40 C.
+     - open: fault ``startup_deleted``
+   * - D3
+     - A 10 ms transient with a 10 ns step took 1.1 million time points and 100 s for 12 devices, about 10 min for six corner points against a reference budget of 8 min.
+     - medium
+     - The 10 ms bench steps at 1 us (1 s for the stand-in) and logs its CPU time.
+     - open: ``startupslow`` bench log
+   * - D4
+     - The locked corners pair heat with ``wcs`` and cold with ``bcs``, where the stand-in gives only 1.22 to 1.35 uA, while ff, -40 C, ``wcs`` gives 0.89 uA and ss, 125 C, ``bcs`` gives 1.87 uA, so the biased gain and supply current are never seen at the reference's extremes.
+     - medium
+     - ``signoff/bias.toml`` adds those two corners for every bias row.
+     - open: biased bench at ``ss_3v6_125c_res_bcs`` and ``ff_3v0_m40c_res_wcs``
+   * - D5
+     - Corners that name only temperature and resistor leave the MOS process at tt, which moved the stand-in's extremes by 2 to 3 % and will move a strong-inversion design more.
+     - low
+     - ``signoff/bias_full.toml`` names ss with ``bcs`` at 125 C and ff with ``wcs`` at -40 C.
+     - ``signoff/bias_full.toml`` (no benches yet)
+   * - D6
+     - ``biased_supply_current`` lives only in the project's configuration, so the recipe predicts nothing for it and ``lofty-pulse compare`` never checks it.
+     - low
+     - The recipe predicts every row of the project's configurations and ``compare`` covers them.
+     - open: ``lofty-pulse compare``

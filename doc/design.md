@@ -38,6 +38,8 @@ Settling takes a quarter of the 0.45 us budget at the slow corner. The switch al
 These come from the second review of the plan (see `doc/design_review.rst`). They bind the parts when they are built.
 
 * `lfc_comparator` has one latch, clocked by `PHI1 or PHI2`, which makes every decision. With two latches, mismatch lets one of them always trip first, and the decisions fall back to 1 us spacing.
-* The bias start-up bench fails unless the final output current lies within the current row's 0.5 to 2.5 uA. It runs with the 10 us supply ramp of the row and once more with a 10 ms ramp.
+* The bias start-up bench (`startup`) times the 10 us ramp of the row and also prints the final output current (`final_ua`), which `signoff/bias.toml` holds to the current row's 0.5 to 2.5 uA, so a reference left at zero current fails. A second bench (`startupslow`) ramps the supply over 10 ms and prints only its final current, held to the same limits. It is not timed, because the current only settles once the supply is half way up. It runs with a 1 us step, because a 10 ns step costs about 100 s for a 12-transistor cell, and its log keeps the CPU time.
+* A slow ramp lets leakage start the loop, so the 10 ms bench cannot show a missing start-up circuit. The fault `startup_deleted` removes the start-up device and must fail the 10 us start-up row.
 * The `biased` gain bench also prints the converter's supply current (`idd_ua`), which `signoff/bias.toml` holds to the specification's 100 uA at every corner.
-* `signoff/bias_full.toml` runs the reference's current and start-up benches at the crossings and at -40 C and 125 C against both resistor extremes.
+* `signoff/bias.toml` adds two corners where the reference's current is at its extremes: ss at 125 C and 3.6 V with `res` at `bcs`, and ff at -40 C and 3.0 V with `res` at `wcs`. The biased gain and supply current are held there too.
+* `signoff/bias_full.toml` runs the reference's benches at the crossings and at -40 C and 125 C against both resistor extremes.
