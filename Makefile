@@ -16,15 +16,50 @@ SCHEMATICS := lfc_integrator
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all test unit netlist layout check-spec check-guard signoff pending study-switch clean
+JOBS ?= $(shell nproc)
+TABLE_CORNERS := tt_m40 tt_27 tt_125 ss_m40 ss_27 ss_125 ff_m40 ff_27 ff_125
+TABLES := $(TABLE_CORNERS:%=build/tables/%.tsv)
+RECIPES := lfc
 
-all: netlist layout check-spec check-guard signoff
+.PHONY: all test unit tables size resize check-regen netlist layout check-spec check-guard signoff \
+	pending study-switch clean
+
+all: check-regen netlist layout check-spec check-guard signoff
 
 test: unit
 	$(MAKE) all
 
-unit: layout
+unit: layout tables
 	tclsh tests/all.tcl
+
+tables: $(TABLES)
+
+$(TABLES) &: tool/tables.tcl
+	tclsh bin/lofty-pulse tables -jobs $(JOBS)
+
+# Fresh sizes, predictions and schematics under build/regen, which must equal the committed ones
+size: tables
+	@rm -rf build/regen
+	@for recipe in $(RECIPES); do \
+		tclsh bin/lofty-pulse size $$recipe -out build/regen/design || exit 1; \
+		tclsh bin/lofty-pulse schematics $$recipe -sizes build/regen/design/$$recipe.sizes.tcl \
+			-out build/regen/xschem || exit 1; \
+	done
+
+check-regen: size
+	@status=0; files=$$(cd build/regen && find design xschem -type f | sort); \
+	[ -n "$$files" ] || { echo "check-regen: build/regen holds no file"; exit 1; }; \
+	for file in $$files; do \
+		cmp -s build/regen/$$file $$file || { echo "check-regen: $$file differs from a fresh run"; \
+			diff -u $$file build/regen/$$file | head -20; status=1; }; \
+	done; \
+	[ $$status -eq 0 ] && echo "check-regen: committed sizes, predictions and schematics equal a fresh run"; \
+	exit $$status
+
+# Writes the fresh sizes and schematics into the committed files
+resize: size
+	cp build/regen/design/* design/
+	cp build/regen/xschem/* xschem/
 
 netlist: $(NETLISTS)
 

@@ -29,7 +29,7 @@ First review
      - Tables that stop at VDS 2.5 V with the bulk on the source miss the reference's PMOS at VSD 2.7 to 3.0 V and the input pair 1.5 V above its well, which needs 0.36 V more VSG at ss and -40 C.
      - high
      - Tables to VDS 3.6 V with VSB steps of 0, 0.5, 1.0 and 1.5 V.
-     - open: table tests and a lookup at VSD 2.9 V against an ngspice operating point
+     - ``tests/tables.test`` holds the grid, and ``tests/lookup_ngspice.test`` compares a PMOS lookup at VSD 2.9 V and VSB 1.0 V with an operating point: gm/ID within 0.2 %, gds/ID and fT 3.9 and 2.5 % off, listed misses of the linear lookup
    * - R4
      - At 50 nA with 5.3 to 5.5 pF, nine rising edges of ``OUT`` need 1.83 to 2.1 ms, longer than the planned bench.
      - high
@@ -39,7 +39,7 @@ First review
      - A fault planted in the sizes file is overwritten by a build that reruns the sizer, or rejected by the committed-equals-fresh check, so it is never caught.
      - high
      - Fault builds rerun only the netlister and Magic (``make -B netlist layout``).
-     - ``guard_ring_deleted`` and ``cmim_halved_lvs`` in the fault stage of ``signoff run signoff/lfc.toml``; the three sizes-file faults are open
+     - ``guard_ring_deleted`` and ``cmim_halved_lvs`` in the fault stage of ``signoff run signoff/lfc.toml``, whose builds skip ``make check-regen``; the three sizes-file faults are open
    * - R6
      - A metal short across the reset switch joins ports ``NODE`` and ``VRESET``, and extraction stops instead of failing the gain row.
      - medium

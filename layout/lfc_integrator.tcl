@@ -42,8 +42,10 @@ set ngate [expr {$ncy - [dict get $nmos w] / 2.0 - 0.22}]
 set pgate [expr {$pcy + [dict get $pmos w] / 2.0 + 0.22}]
 
 # spare gate pads grown to the Metal2 minimum area
-rect metal2 [expr {$ncx - 0.13}] [expr {$ncy + 1.075}] [expr {$ncx + 0.13}] [expr {$ncy + 1.675}]
-rect metal2 [expr {$pcx - 0.13}] [expr {$pcy - 2.915}] [expr {$pcx + 0.13}] [expr {$pcy - 2.315}]
+set nspare [expr {$ncy + [dict get $nmos w] / 2.0 + 0.075}]
+set pspare [expr {$pcy - [dict get $pmos w] / 2.0 - 0.075}]
+rect metal2 [expr {$ncx - 0.13}] $nspare [expr {$ncx + 0.13}] [expr {$nspare + 0.6}]
+rect metal2 [expr {$pcx - 0.13}] [expr {$pspare - 0.6}] [expr {$pcx + 0.13}] $pspare
 
 # guard ring
 set rx0 [expr {$mx0 - 4.0}]

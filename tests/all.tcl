@@ -1,43 +1,71 @@
-# Runs every tests/*.test in one interpreter and prints the totals
-package require tcltest
-namespace import ::tcltest::*
-
+# Runs every tests/*.test in its own tclsh and prints the totals
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-configure -testdir [file join $root tests] -tmpdir [file join $root build tests] -singleproc 1
-file mkdir [file join $root build tests]
+file mkdir build/tests
 
-# Count results ourselves because runAllTests only reports them per file
-set passed 0
-set failed 0
-set failures {}
-foreach file [lsort [glob -directory [file join $root tests] *.test]] {
-    set child [interp create]
-    $child eval [list cd $root]
-    $child eval {
-        package require tcltest
-        namespace import ::tcltest::*
-        proc ::tcltest::cleanupTestsHook {} {
-            set ::totals [list $::tcltest::numTests(Passed) $::tcltest::numTests(Failed)]
+# Tests that fail and stay in, each with its reason (tests/misses)
+set listed {}
+if {[file exists tests/misses]} {
+    set handle [open tests/misses]
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} continue
+        if {![regexp {^(\S+)\s+(.+)$} $line -> name reason]} {
+            puts "tests/misses: unreadable line '$line'"
+            exit 1
         }
+        dict set listed $name $reason
     }
-    if {[catch {$child eval [list source $file]} message]} {
-        puts "[file tail $file]: error: $message"
-        incr failed
-        lappend failures "[file tail $file] (error)"
-    } elseif {[catch {$child eval {set ::totals}} totals]} {
-        puts "[file tail $file]: error: no totals (cleanupTests not reached)"
-        incr failed
-        lappend failures "[file tail $file] (no totals)"
-    } else {
-        lassign $totals p f
-        incr passed $p
-        incr failed $f
-        if {$f > 0} {lappend failures "[file tail $file] ($f)"}
-    }
-    interp delete $child
+    close $handle
 }
 
-if {[llength $failures]} {puts "failing files: [join $failures {, }]"}
+set passed 0
+set failed 0
+set missed 0
+set unexpected {}
+set failing {}
+foreach file [lsort [glob -directory tests *.test]] {
+    set name [file tail $file]
+    catch {exec tclsh $file 2>@1} output
+    if {![regexp -line "^$name:\\s+Total\\s+(\\d+)\\s+Passed\\s+(\\d+)\\s+Skipped\\s+(\\d+)\\s+Failed\\s+(\\d+)" \
+            $output -> total p s f]} {
+        puts "$name: error: no totals (the file did not finish)"
+        puts [join [lrange [split $output \n] end-10 end] \n]
+        incr failed
+        lappend unexpected "$name (no totals)"
+        continue
+    }
+    if {$s > 0} {
+        puts "$name: $s skipped, which counts as failed"
+        incr failed $s
+        lappend unexpected "$name (skipped)"
+    }
+    incr passed $p
+    set names [regexp -all -inline -line {^==== (\S+) FAILED$} $output]
+    set names [lsort -unique [lmap {all test} $names {set test}]]
+    if {[llength $names] != $f} {
+        puts "$name: $f failed but [llength $names] failure names found"
+        incr failed
+        lappend unexpected "$name (unmatched failures)"
+    }
+    foreach test $names {
+        lappend failing $test
+        if {[dict exists $listed $test]} {
+            incr missed
+            puts "$name: listed miss $test ([dict get $listed $test])"
+        } else {
+            incr failed
+            lappend unexpected $test
+            puts "$name: FAILED $test"
+        }
+    }
+    puts "$name: $p passed, [llength $names] failed"
+}
+
+dict for {test reason} $listed {
+    if {$test ni $failing} {puts "listed miss $test passed: take it off tests/misses"}
+}
+if {[llength $unexpected]} {puts "unexpected failures: [join $unexpected {, }]"}
+puts "listed misses that failed as listed: $missed (tests/misses)"
 puts "unit: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -46,6 +46,8 @@ namespace eval ::guard_ring_test {
         lassign [run tests/cases/guard_ring_cases.py $layout $cases] code output
         if {$code != 0} {
             set problem "guard-ring case generator failed ($code): $output"
+        } else {
+            source [file join $cases expected.tcl]
         }
     }
 }
@@ -65,7 +67,7 @@ test guard_ring-1.3 {0.01 um cut through the ring fails} -body {
 
 test guard_ring-1.4 {NMOS active 0.1 um out of the hole fails} -body {
     guard_ring_test::check switch_out
-} -match glob -result {1: guard ring lfc_integrator: fail: transistor active with gate at (19.5, 27.5) is not inside the ring hole}
+} -match glob -result "1: guard ring lfc_integrator: fail: transistor active $::guard_ring_test::expected(switch_out) is not inside the ring hole"
 
 test guard_ring-1.5 {garbled file is an error} -body {
     guard_ring_test::check garbled
@@ -99,15 +101,15 @@ test guard_ring-3.1 {NMOS active 0.1 um inside the hole passes} -body {
 
 test guard_ring-3.2 {MIM 0.1 um out of the hole fails} -body {
     guard_ring_test::check mim_out
-} -match glob -result {1: guard ring lfc_integrator: fail: MIM at (-17, 3.83) to (-15, 5.83) is not inside the ring hole}
+} -match glob -result "1: guard ring lfc_integrator: fail: MIM $::guard_ring_test::expected(mim_out) is not inside the ring hole"
 
 test guard_ring-3.3 {empty ring scanned before the guard ring is passed over} -body {
     guard_ring_test::check extra_ring_before
-} -match glob -result {0: guard ring lfc_integrator: pass (ring 41.67 x 68.86 um*}
+} -match glob -result "0: guard ring lfc_integrator: pass ($::guard_ring_test::expected(ring)*"
 
 test guard_ring-3.4 {empty ring scanned after the guard ring is passed over} -body {
     guard_ring_test::check extra_ring_after
-} -match glob -result {0: guard ring lfc_integrator: pass (ring 41.67 x 68.86 um*}
+} -match glob -result "0: guard ring lfc_integrator: pass ($::guard_ring_test::expected(ring)*"
 
 # contacts, 2 um limit
 test guard_ring-4.1 {2.0 um without Cont passes} -body {
@@ -120,11 +122,11 @@ test guard_ring-4.2 {2.01 um without Cont fails} -body {
 
 test guard_ring-4.3 {longest stretch reported when it comes last} -body {
     guard_ring_test::check contact_gaps_up
-} -match glob -result {1: guard ring lfc_integrator: fail: ring without Cont over 2.5 um at (23.57, 11.25)*}
+} -match glob -result "1: guard ring lfc_integrator: fail: ring without Cont $::guard_ring_test::expected(gap_up)*"
 
 test guard_ring-4.4 {longest stretch reported when it comes first} -body {
     guard_ring_test::check contact_gaps_down
-} -match glob -result {1: guard ring lfc_integrator: fail: ring without Cont over 2.5 um at (23.57, -8.75)*}
+} -match glob -result "1: guard ring lfc_integrator: fail: ring without Cont $::guard_ring_test::expected(gap_down)*"
 
 # VSS label
 test guard_ring-5.1 {no VSS label fails} -body {

@@ -3,10 +3,14 @@ namespace import ::tcltest::*
 source tool/sizes.tcl
 
 set cases tests/cases/sizes
-set schematic xschem/lfc_integrator.sch
+set schematic $cases/integrator.sch
 
 test sizes-1 {committed sizes equal the integrator schematic} -body {
-    ::lofty::sizes::compare design/lfc.sizes.tcl $schematic lfc_integrator
+    ::lofty::sizes::compare design/lfc.sizes.tcl xschem/lfc_integrator.sch lfc_integrator
+} -result {}
+
+test sizes-1b {the clean case equals its schematic} -body {
+    ::lofty::sizes::compare $cases/clean.sizes.tcl $schematic lfc_integrator
 } -result {}
 
 test sizes-2 {a width 5 ppm off is reported} -body {

@@ -8,10 +8,10 @@ V {}
 S {}
 E {}
 T {Integrating node: 2 pF MIM, complementary reset switch} 40 -560 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -300 0 0 {name=C1 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=C2 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 -300 0 0 {name=MN l=0.45u w=2.0u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=MP l=0.4u w=4.0u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -300 0 0 {name=C1 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 -300 0 0 {name=C2 model=cap_cmim w=25.77u l=25.77u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -300 0 0 {name=MN l=0.45u w=2.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -300 0 0 {name=MP l=0.4u w=2.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 200 -330 0 0 {name=l1 sig_type=std_logic lab=NODE}
 C {devices/lab_pin.sym} 200 -270 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 300 -330 0 0 {name=l3 sig_type=std_logic lab=NODE}

@@ -219,6 +219,8 @@ def generate(source, output):
     case.labels(db.Point((case.outer.left + case.outer.right) // 2, case.inner.bottom + GAP))
     case.write(path("label_off"))
 
+    write_expected(source, output)
+
     with open(path("garbled"), "wb") as stream:
         stream.write(b"guard ring case garbled: these bytes are no GDS stream\n" + bytes(range(256)) * 4)
 
@@ -226,6 +228,37 @@ def generate(source, output):
         head = stream.read(1000)
     with open(path("truncated"), "wb") as stream:
         stream.write(head)
+
+
+def text(value, dbu):
+    return f"{value * dbu:.3f}".rstrip("0").rstrip(".")
+
+
+def point(x, y, dbu):
+    return f"({text(x, dbu)}, {text(y, dbu)})"
+
+
+def write_expected(source, output):
+    """Places and sizes that the check must report for the cases, from the layout itself."""
+    case = Case(source)
+    dbu = case.layout.dbu
+    nwell = case.flat(NWELL)
+    active = case.flat(ACTIV).overlapping(case.flat(GATPOLY)).not_interacting(nwell)
+    gate = (active & case.flat(GATPOLY)).bbox().center()
+    middle = (case.outer.bottom + case.outer.top) // 2
+    mim = db.Box(case.inner.left - STEP_OUT, middle - 1000, case.inner.left + 1900, middle + 1000)
+    x = case.inner.right
+    expected = {
+        "switch_out": f"with gate at {point(gate.x, gate.y, dbu)}",
+        "mim_out": f"at {point(mim.left, mim.bottom, dbu)} to {point(mim.right, mim.top, dbu)}",
+        "ring": f"ring {text(case.outer.width(), dbu)} x {text(case.outer.height(), dbu)} um",
+        "gap_up": f"over 2.5 um at {point(x, 10000 + 1250, dbu)}",
+        "gap_down": f"over 2.5 um at {point(x, -10000 + 1250, dbu)}",
+    }
+    with open(os.path.join(output, "expected.tcl"), "w") as stream:
+        stream.write("# Written by tests/cases/guard_ring_cases.py from the layout under test\n")
+        for name, value in expected.items():
+            stream.write(f"set expected({name}) {{{value}}}\n")
 
 
 def main(arguments):

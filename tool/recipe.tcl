@@ -1,0 +1,109 @@
+# Recipe context: what a recipe may call while it sizes a block
+namespace eval ::lofty::recipe {
+    variable state {}
+}
+
+proc ::lofty::recipe::reset {name spec workdir} {
+    variable state
+    set state [dict create name $name spec $spec workdir $workdir \
+            sizes {} predictions {} unmet {} notes {}]
+}
+
+proc ::lofty::recipe::get {key} {
+    variable state
+    return [dict get $state $key]
+}
+
+# Table corner of a locked corner, optionally at another temperature
+proc ::lofty::recipe::table_corner {corner {temp ""}} {
+    set corners [dict get [get spec] corners]
+    if {![dict exists $corners $corner]} {error "unknown corner $corner"}
+    set entry [dict get $corners $corner]
+    if {$temp eq ""} {set temp [dict get $entry temp]}
+    set process [dict get $entry process]
+    switch -- $temp {
+        -40 {set suffix m40}
+        27 {set suffix 27}
+        125 {set suffix 125}
+        default {error "no table at $temp C for corner $corner"}
+    }
+    return ${process}_$suffix
+}
+
+# The entry of VALUES (name value ...) that is worst in DIRECTION (max or min)
+proc ::lofty::recipe::worst {values direction} {
+    if {[llength $values] == 0 || [llength $values] % 2} {error "worst: needs name value pairs"}
+    if {$direction ni {max min}} {error "worst: direction must be max or min, not $direction"}
+    set best ""
+    foreach {name value} $values {
+        if {![string is double -strict $value]} {error "worst: $name has no number ($value)"}
+        if {$best eq "" || ($direction eq "max" && $value > $bestValue)
+                || ($direction eq "min" && $value < $bestValue)} {
+            set best $name
+            set bestValue $value
+        }
+    }
+    return [list $best $bestValue]
+}
+
+proc ::lofty::recipe::device {cell name model params} {
+    variable state
+    foreach key {w l} {
+        if {![dict exists $params $key] || ![string is double -strict [dict get $params $key]]
+                || [dict get $params $key] <= 0} {
+            error "device $cell $name: $key must be a positive number"
+        }
+    }
+    dict set state sizes $cell $name [dict merge [dict create model $model] $params]
+}
+
+# A prediction at one of signoff's points, with the band that measured/predicted must lie in
+proc ::lofty::recipe::predict {row point value unit band} {
+    variable state
+    set rows [dict get $state spec rows]
+    if {![dict exists $rows $row]} {error "predict: no row $row in the specification"}
+    if {![string is double -strict $value]} {error "predict: $row at $point has no number ($value)"}
+    lassign $band low high
+    if {[llength $band] != 2 || ![string is double -strict $low] || ![string is double -strict $high]} {
+        error "predict: $row band must be two numbers"
+    }
+    if {$low <= 0 || $high <= $low || $high / $low >= 2.0} {
+        error "predict: $row band {$band} must be positive and narrower than a factor of two"
+    }
+    dict lappend state predictions [list $row $point $value $unit $low $high]
+}
+
+proc ::lofty::recipe::unmet {row reason} {
+    variable state
+    dict lappend state unmet [list $row $reason]
+}
+
+proc ::lofty::recipe::note {text} {
+    variable state
+    dict lappend state notes $text
+    puts "  $text"
+}
+
+proc ::lofty::recipe::spice {tag deck names} {
+    return [::lofty::spice::run [get workdir] $tag $deck $names]
+}
+
+# Evaluates the recipe file in a namespace that sees the procedures above
+proc ::lofty::recipe::evaluate {path} {
+    if {![file readable $path]} {error "recipe $path: not readable"}
+    namespace eval ::lofty::recipe::run {}
+    foreach command {table_corner worst device predict unmet note spice get} {
+        interp alias {} ::lofty::recipe::run::$command {} ::lofty::recipe::$command
+    }
+    interp alias {} ::lofty::recipe::run::lookup {} ::lofty::lookup::at
+    interp alias {} ::lofty::recipe::run::by_vgs {} ::lofty::lookup::by_vgs
+    interp alias {} ::lofty::recipe::run::solve {} ::lofty::solve
+    set ::lofty::recipe::run::spec [get spec]
+    try {
+        namespace eval ::lofty::recipe::run [list source $path]
+    } on error {message options} {
+        error "recipe $path: [lindex [split $message \n] 0]"
+    } finally {
+        namespace delete ::lofty::recipe::run
+    }
+}

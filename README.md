@@ -14,7 +14,7 @@ With 5 pF on the node (a 3 pF photodiode model and a 2 pF `cap_cmim`) the nomina
 | `lfc_comparator`, `lfc_clockgen`, `lfc_control`, `lfc_converter` | not yet | not yet | pending |
 | `lfc_bias` | not yet | not yet | pending |
 
-Every specification row that is not met yet, and every part of the plan that is not built yet, is listed with its reason in `signoff/pending`. Device sizes are in `design/lfc.sizes.tcl`, which is set by hand until the sizing recipe writes it. The integrator is described in `doc/design.md`.
+Every specification row that is not met yet, and every part of the plan that is not built yet, is listed with its reason in `signoff/pending`. Device sizes are written by `lofty-pulse size lfc` from `recipes/lfc.tcl` into `design/lfc.sizes.tcl`, and the build checks that the committed sizes, predictions and schematics equal a fresh run. The tool is described in `doc/tool.md` and the integrator in `doc/design.md`.
 
 ## Tools
 

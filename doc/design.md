@@ -13,21 +13,33 @@
 | `VDD` | supply | n-well of the PMOS |
 | `VSS` | ground | MIM bottom plates, guard ring and substrate |
 
-The capacitor is two equal `cap_cmim` units of 25.8 um by 25.8 um. With the kit's 1.5 fF/um2 and 0.04 fF/um of perimeter each unit gives 1.003 pF, so the pair gives 2.005 pF. Two units keep the halved-capacitor faults simple (one unit removed) and keep each plate well under the kit's largest MIM.
+`recipes/lfc.tcl` sizes the cell and `lofty-pulse size lfc` writes the result into `design/lfc.sizes.tcl`. The capacitor is two equal square `cap_cmim` units. With the kit's 1.5 fF/um2 and 0.04 fF/um of perimeter the solver puts each side at 25.77 um, so the pair gives 2.001 pF. Two units keep the halved-capacitor faults simple (one unit removed) and keep each plate well under the kit's largest MIM.
 
-The switch is a complementary pair, `sg13_hv_nmos` 2/0.45 um and `sg13_hv_pmos` 4/0.4 um, one finger each. The PMOS does most of the work at 2.0 V, where the NMOS has only about 1 V of gate drive at a 3.0 V supply. The sizes are set by hand for now. They must settle a 5.3 pF node from the threshold to `VRESET` within 0.45 us at the slow corner, and the PMOS stays under 8 um because its drain leakage grows with width at 125 C.
+The switch is a complementary pair of one finger each, `sg13_hv_pmos` 2.3/0.4 um and `sg13_hv_nmos` 2.1/0.45 um. It must settle a 5.3 pF node from the threshold to `VRESET` within 0.45 us at the slow corner, and the recipe sizes it for half of that, to 1 mV:
 
-`make study-switch` runs `benches/integrator_switch.sp` on the schematic netlist with 3.3 pF added in the testbench. The figures below were printed by that target on this machine. Settling is the time from the gate edge until the node is within 1 mV of 2.0 V. The estimate beside it is R C ln 1000, with R the on-resistance from an operating point at 10 mV across the switch, so it is a second simulation of the same figure. Leakage is the current at the node with the switch open and `VRESET` at 2.0 V. It is negative, so it flows into the node, and it is mostly gate-induced drain leakage of the PMOS, because it changes little with temperature.
+    R_on <= 0.45 us / (2 x 5.3 pF x ln(1 V / 1 mV)) = 6.15 kOhm
+
+Near the end of the step only the PMOS conducts well. Its gate sees `VRESET` (2.0 V) and its well sits 1.0 V above its source at the slow corner's 3.0 V supply. The recipe takes its on-resistance from the tables at 50 mV across the switch, which gives 13.6 kOhm um at `ss_125`, and rounds the width up to 2.3 um (5.93 kOhm). The NMOS gets the same gate area, so the charge that `RST` and `RSTB` couple into the node roughly cancels. The NMOS is left out of the on-resistance because its source-to-bulk voltage of 2.0 V lies beyond the tables. At the fast corner the well sits 1.6 V above the source, also beyond the tables, so that corner is not evaluated for settling. Its PMOS is the strongest of the three. The PMOS stays under 8 um because its drain leakage at 125 C grows with width.
+
+With no photocurrent the node rests at `VRESET` behind the open switch. The recipe predicts that leakage with one ngspice operating point of the two devices at each leakage point, because the tables hold channel current only and leave out junction and gate-induced drain leakage. Positive leakage leaves the node, in the same sense as the photocurrent.
+
+| Point | Predicted leakage |
+|---|---|
+| `tt temp=125` | -7.7 pA |
+| `ss_3v0_125c temp=125` | -5.8 pA |
+| `ff_3v6_m40c temp=125` | -10.3 pA |
+
+`make study-switch` runs `benches/integrator_switch.sp` on the schematic netlist with 3.3 pF added in the testbench, and printed the figures below on this machine. Settling is the time from the gate edge until the node is within 1 mV of 2.0 V, here with both devices conducting. The estimate beside it is R C ln 1000, with R the on-resistance from an operating point at 10 mV across the switch, so it is a second simulation of the same figure. Leakage is the current into the devices with the switch open and `VRESET` at 2.0 V. It is negative, so it flows into the node.
 
 | Corner | Node | Settling | R C ln 1000 | Leakage |
 |---|---|---|---|---|
-| ss, 3.0 V, 125 C | 1.0 V | 117.9 ns | 111.6 ns | -17.3 pA |
-| ss, 3.0 V, 125 C | 2.0 V | | | -10.2 pA |
-| ff, 3.6 V, 125 C | 1.0 V | 54.5 ns | 49.5 ns | -40.1 pA |
-| ff, 3.6 V, 125 C | 2.0 V | | | -17.9 pA |
-| tt, 3.3 V, 27 C | 1.0 V | 60.6 ns | 55.9 ns | -37.1 pA |
+| ss, 3.0 V, 125 C | 1.0 V | 178.1 ns | 180.8 ns | -9.9 pA |
+| ss, 3.0 V, 125 C | 2.0 V | | | -5.8 pA |
+| ff, 3.6 V, 125 C | 1.0 V | 62.9 ns | 59.1 ns | -23.1 pA |
+| ff, 3.6 V, 125 C | 2.0 V | | | -10.3 pA |
+| tt, 3.3 V, 27 C | 1.0 V | 73.4 ns | 70.6 ns | -41.4 pA |
 
-Settling takes a quarter of the 0.45 us budget at the slow corner. The switch alone uses 40 % of the 100 pA leakage limit, so the comparator's input gate must stay well below the remaining 60 pA.
+Settling takes 40 % of the 0.45 us budget at the slow corner, a little less than the recipe's 217 ns because the NMOS helps early in the step. The leakage at 2.0 V matches the recipe's predictions. It grows when the node sits lower, to 23 pA at 1.0 V at the fast corner, so the leakage bench must hold the node at `VRESET` to measure what the recipe predicts. The 41 pA at 27 C with the node at 1.0 V changes little with temperature, which points at gate-induced drain leakage rather than junction leakage.
 
 ### Layout
 
