@@ -59,7 +59,7 @@ foreach file [lsort [glob -directory tests *.test]] {
             puts "$name: FAILED $test"
         }
     }
-    puts "$name: $p passed, [llength $names] failed"
+    puts "$name  passed $p  failed [llength $names]"
 }
 
 dict for {test reason} $listed {

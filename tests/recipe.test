@@ -139,4 +139,10 @@ test recipe-cli-5 {an unknown option is an error} -body {
     list $status $output
 } -result {1 {lofty-pulse size: error: unknown option -colour}}
 
+test recipe-cli-6 {the lfc recipe without tables is one error line naming the table} -body {
+    set status [catch {exec tclsh bin/lofty-pulse size lfc -tables $scratch/notables -out $scratch/lfc 2>@1} output]
+    list $status [regexp -line {^lofty-pulse size: error: .*table .*tt_27.tsv: not readable} $output] \
+            [file exists $scratch/lfc/lfc.sizes.tcl]
+} -result {1 1 0}
+
 cleanupTests
