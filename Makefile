@@ -32,10 +32,13 @@ test: unit
 unit: layout tables
 	tclsh tests/all.tcl
 
-tables: $(TABLES)
+tables: $(TABLES) build/tables/matching.tsv
 
 $(TABLES) &: tool/tables.tcl
 	tclsh bin/lofty-pulse tables -jobs $(JOBS)
+
+build/tables/matching.tsv: tool/matching.tcl
+	tclsh bin/lofty-pulse matching -jobs $(JOBS)
 
 # Fresh sizes, predictions and schematics under build/regen, which must equal the committed ones
 size: tables
