@@ -22,7 +22,7 @@ TABLES := $(TABLE_CORNERS:%=build/tables/%.tsv)
 RECIPES := lfc
 
 .PHONY: all test unit tables size resize check-regen netlist layout check-spec check-guard signoff \
-	pending study-switch clean
+	pending study-switch compare clean
 
 all: check-regen netlist layout check-spec check-guard signoff
 
@@ -112,6 +112,10 @@ study-switch: build/netlist/lfc_integrator.spice
 		printf '%-4s %s V %4s C  node %s V  settle %6.1f ns (R C ln 1000: %6.1f ns)  leakage %6.1f pA\n' \
 			$$1 $$2 $$3 $$4 $$settle $$estimate $$leak; \
 	done
+
+# Predictions against signoff's measurements of the last run
+compare:
+	tclsh bin/lofty-pulse compare lfc
 
 pending:
 	@cat signoff/pending

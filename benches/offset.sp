@@ -1,0 +1,29 @@
+* lfc_comparator offset: INP ramps down slowly across VTHRESH while both phases decide
+xdut inp vth phi1 phi2 ibias trip vdd 0 lfc_comparator
+vvdd vdd 0 {vdd}
+vth vth 0 {vthresh}
+ib ibias 0 1u
+ctrip trip 0 20f
+
+* 0.5 mV per decision from +30 to -30 mV, then a drop that any working comparator sees
+vinp inp 0 pwl(0 {vthresh+0.03} 2u {vthresh+0.03} 62u {vthresh-0.03} 63u {vthresh-0.5} 66u {vthresh-0.5})
+
+* two phases of 1 MHz, 440 ns wide, with 40 ns gaps
+vphi1 phi1 0 pulse(0 {vdd} 15n 5n 5n 450n 1u)
+vphi2 phi2 0 pulse(0 {vdd} 515n 5n 5n 450n 1u)
+
+.control
+set num_threads=1
+save v(inp) v(vth) v(trip) v(vdd)
+tran 1u 66u
+let late = time + (v(trip) lt v(vdd)[0] / 2) * 1
+let first = vecmin(late)
+if first > 1
+  let offset_mv = 1000
+else
+  meas tran vtrip find v(inp) at=first
+  let offset_mv = (vtrip - v(vth)[0]) * 1000
+end
+print offset_mv
+.endc
+.end

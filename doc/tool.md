@@ -7,6 +7,8 @@ lofty-pulse is a Tcl program (`bin/lofty-pulse`, with its parts under `tool/`). 
 | `lofty-pulse tables` | the kit's models | `build/tables/CORNER.tsv` |
 | `lofty-pulse size RECIPE` | `spec/RECIPE.tcl`, the tables, `recipes/RECIPE.tcl` | `design/RECIPE.sizes.tcl`, `design/RECIPE.predicted.tsv` |
 | `lofty-pulse schematics RECIPE` | `design/RECIPE.sizes.tcl`, `xschem/CELL.sch` | `xschem/CELL.sch` |
+| `lofty-pulse matching` | the kit's mismatch models | `build/tables/matching.tsv` |
+| `lofty-pulse compare RECIPE` | `design/RECIPE.predicted.tsv`, signoff's `values.csv` | `doc/reports/RECIPE-compare.md` |
 
 `make` runs all three into `build/regen/` and fails when the result differs from the committed files. `make resize` copies a fresh result over the committed files.
 
@@ -25,6 +27,10 @@ There is one table per corner, for the processes tt, ss and ff at -40, 27 and 12
 | `cgg_w` | F/um | total gate capacitance per width |
 
 The total gate capacitance is the PSP instance's `cgg` plus its overlap terms `cgsol` and `cgdol`. Their sum matched an AC analysis of the gate within 1 %, while `cgg` alone reads about 20 % low. The current is the channel current, so the tables leave out junction leakage and gate-induced drain leakage. Recipes that need a leakage run a small ngspice operating point instead. `doc/reports/tables.md` has the run times.
+
+## Matching constants
+
+`lofty-pulse matching` runs one ngspice deck per table corner with the kit's mismatch models. Each deck holds 300 diode-connected pairs of 4/1 um devices of each kind at 1 uA, and every instance draws its own mismatch when the deck is parsed, so a single operating point gives all samples. The seed is fixed (`.options seed=11`). The table gives the standard deviation of the gate-voltage difference of a pair and the Pelgrom constant A = sigma / sqrt(2) x sqrt(W L) of one device. On this kit it is about 4.7 mV um for the PMOS and 6.8 mV um for the NMOS at every corner, close to the 4.5 mV um that the plan's review assumed for the PMOS.
 
 ## Lookups and solver
 
@@ -50,3 +56,7 @@ A recipe is evaluated in a namespace that holds the specification dict (`spec`) 
 | `note TEXT` | prints a line of the design |
 
 An unmet row is printed and makes the run exit non-zero. Rows that the recipe does not predict yet are printed as such. Every error ends the run with one line, and files are written under temporary names and renamed only when the run is complete, so a failed run replaces nothing.
+
+## Comparison
+
+`lofty-pulse compare RECIPE` matches every prediction with signoff's measurement of the same row and point label in `build/signoff/RECIPE/spec/values.csv`, and writes a table of predicted, measured, their ratio, the band and a verdict. An offset row has two predictions at one label, mean minus and mean plus 3 sigma, matched in that order. Where a point was measured on both the schematic and the extracted netlist, the extracted figure counts. The command fails on a missing measurement, a ratio outside the band (which includes a swapped sign), an exceeded upper bound or a unit that differs.
