@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
 DRAWN := lfc_integrator
-SCHEMATICS := lfc_integrator
+SCHEMATICS := lfc_integrator lfc_comparator
 
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 GDS := $(DRAWN:%=build/gds/%.gds)
@@ -24,7 +24,7 @@ RECIPES := lfc
 .PHONY: all test unit tables size resize check-regen netlist layout check-spec check-guard signoff \
 	pending study-switch compare clean
 
-all: check-regen netlist layout check-spec check-guard signoff
+all: check-regen netlist layout check-spec check-guard signoff compare
 
 test: unit
 	$(MAKE) all
@@ -113,9 +113,10 @@ study-switch: build/netlist/lfc_integrator.spice
 			$$1 $$2 $$3 $$4 $$settle $$estimate $$leak; \
 	done
 
-# Predictions against signoff's measurements of the last run
+# Predictions against signoff's measurements of the last run. Leakage waits for
+# its bench, so only the offset row is compared yet.
 compare:
-	tclsh bin/lofty-pulse compare lfc
+	tclsh bin/lofty-pulse compare lfc -rows offset
 
 pending:
 	@cat signoff/pending

@@ -8,9 +8,15 @@ ctrip trip 0 20f
 * 0.5 mV per decision from +30 to -30 mV, then a drop that any working comparator sees
 vinp inp 0 pwl(0 {vthresh+0.03} 2u {vthresh+0.03} 62u {vthresh-0.03} 63u {vthresh-0.5} 66u {vthresh-0.5})
 
-* two phases of 1 MHz, 440 ns wide, with 40 ns gaps
+* two phases of 1 MHz, 450 ns wide, with 40 ns gaps
 vphi1 phi1 0 pulse(0 {vdd} 15n 5n 5n 450n 1u)
 vphi2 phi2 0 pulse(0 {vdd} 515n 5n 5n 450n 1u)
+
+* Breakpoints 2 ns before every phase edge keep the first step into an edge short.
+* The kit's PSP model has no voltage limiting, and a long step across an edge lets
+* Newton diverge. The pacer drives only its own resistor.
+vpace pace 0 pulse(0 1 13n 2n 2n 483n 500n)
+rpace pace 0 1k
 
 .control
 set num_threads=1

@@ -64,7 +64,7 @@ First review
      - The 60-transistor proxy cost 34 to 125 ms per clock period against the 25 ms planned.
      - medium
      - Plan with 40 ms, measure the first clocked cell, and revisit the plan above 50 ms.
-     - open: ``doc/reports/simulation-cost.md``
+     - ``doc/reports/simulation-cost.md``: the schematic comparator alone measured 294 ms per period, so the plan must be revisited (open in ``signoff/pending``)
    * - R11
      - The INL command starts eleven processes but counts as one core, and the 1 nA bench needs 68 to 300 minutes against signoff's 30-minute run limit.
      - high
@@ -99,7 +99,7 @@ These cases were found by reading the plan and the specification, and nothing wa
      - With two latches and offsets of +5 and -5 mV, the +5 mV latch trips first at every current, decisions fall 1 us apart, and the endpoint INL reaches 1.65 % FS at 90 nA. Neither the INL bench (no mismatch) nor the offset bench (sees the first latch only) fails.
      - high
      - One latch, clocked by ``PHI1 or PHI2``, makes every decision.
-     - open: ``lfc_comparator`` not built; rule in ``doc/design.md``
+     - ``xschem/lfc_comparator.sch`` has one latch enabled by NOR(``PHI1``, ``PHI2``), and the offset bench decides on both phases; the INL bench with mismatch is open
    * - S3
      - ``supply_current`` is measured with an ideal 1 uA ``IBIAS``. A converter drawing 70 uA in mirrors scaled from ``IBIAS`` reads 80 uA there, but 185 uA with a reference at 2.5 uA, which its own row allows.
      - high

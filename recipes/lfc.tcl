@@ -100,3 +100,106 @@ foreach corner $ci_corners {
         unmet leakage [format "switch alone leaks %.1f pA at %s, 125 C" $leakage $corner]
     }
 }
+
+# Comparator
+#
+# The PMOS pair in its own well (bulk on the tail) compares the node with VTHRESH
+# at 1.0 V, and diode-connected NMOS loads give a modest preamplifier gain G. The
+# offset budget is the pair's mismatch plus the loads' and the latch's, each
+# referred to the input through G:
+#
+#   sigma^2 = sigma_pair^2 + (sigma_load^2 + sigma_latch^2) / G^2
+#   sigma_latch^2 = sigma_input^2 + sigma_cross_p^2 + sigma_cross_n^2
+#   sigma of a pair = sqrt(2) A / sqrt(W L)
+#
+# The cross-coupled pairs count fully at the latch input, which is pessimistic
+# by roughly the ratio of their gm to the input pair's.
+#
+# with A the matching constant that lofty-pulse matching measured at each corner.
+set i_bias 1e-6
+set i_side 1e-6
+set l_pair 1.25
+set w_load 0.5
+set l_load 10.0
+set w_latch 4.0
+set l_latch 1.0
+set w_cross 2.0
+set l_cross 1.0
+set three_sigma_target 12.0
+
+proc sigma_pair {constant w l} {
+    expr {sqrt(2.0) * $constant / sqrt($w * $l)}
+}
+
+# Pair area for the target with the worst PMOS constant and G of about 2.5
+set constants_p {}
+foreach corner $ci_corners {
+    dict set constants_p $corner [matching sg13_hv_pmos [table_corner $corner]]
+}
+lassign [worst $constants_p max] corner_p a_pmos
+set sigma_allowed [expr {$three_sigma_target / 3.0}]
+set w_side [expr {ceil(2.0 * pow($a_pmos / ($sigma_allowed * 0.9), 2) / $l_pair * 2.0) / 2.0}]
+set w_unit [expr {$w_side / 2.0}]
+note [format "comparator: A %.2f mV um (PMOS, %s), input pair %.1f/%.2f um a side in two units" \
+        $a_pmos $corner_p $w_side $l_pair]
+
+# VGS of a device that carries CURRENT at the given bias, by bisection on the tables
+proc vgs_for {device corner l vds vsb w current} {
+    set equation [list apply [list {device corner l vds vsb w current vgs} {
+        expr {[dict get [by_vgs $device $corner $l $vds $vsb $vgs] id_w] * $w - $current}
+    } [namespace current]] $device $corner $l $vds $vsb $w $current]
+    solve vgs_$device $equation 0.05 2.5 -tolerance 1e-5
+}
+
+foreach corner $ci_corners {
+    set table [table_corner $corner]
+    set vgs_n [vgs_for sg13_hv_nmos $table $l_load 1.0 0 $w_load $i_side]
+    set load [by_vgs sg13_hv_nmos $table $l_load 1.0 0 $vgs_n]
+    set vgs_p [vgs_for sg13_hv_pmos $table $l_pair 1.0 0 $w_side $i_side]
+    set pair [by_vgs sg13_hv_pmos $table $l_pair 1.0 0 $vgs_p]
+    set gain [expr {[dict get $pair gm_id] / [dict get $load gm_id]}]
+    set a_p [matching sg13_hv_pmos $table]
+    set a_n [matching sg13_hv_nmos $table]
+    set latch [expr {pow([sigma_pair $a_p $w_latch $l_latch], 2) + pow([sigma_pair $a_p $w_cross $l_cross], 2)
+            + pow([sigma_pair $a_n $w_cross $l_cross], 2)}]
+    set sigma [expr {sqrt(pow([sigma_pair $a_p $w_side $l_pair], 2)
+            + (pow([sigma_pair $a_n $w_load $l_load], 2) + $latch) / pow($gain, 2))}]
+    set tail [expr {$vthresh + $vgs_p}]
+    note [format "comparator at %s: G %.2f, tail %.2f V, outputs %.2f V, sigma %.2f mV" \
+            $corner $gain $tail $vgs_n $sigma]
+    set point "$corner, 3sigma of [dict get $spec rows offset samples] samples"
+    predict offset $point [expr {-3.0 * $sigma}] mV {0.66 1.3}
+    predict offset $point [expr {3.0 * $sigma}] mV {0.66 1.3}
+    if {3.0 * $sigma > [dict get $spec rows offset max]} {
+        unmet offset [format "3 sigma of %.1f mV at %s" [expr {3.0 * $sigma}] $corner]
+    }
+}
+
+set pmos_logic {l 0.4 ng 1}
+set nmos_logic {l 0.45 ng 1}
+device lfc_comparator MB sg13_hv_pmos {w 2 l 2 ng 1}
+device lfc_comparator MT sg13_hv_pmos {w 4 l 2 ng 1}
+foreach unit {M1A M1B M2A M2B} {
+    device lfc_comparator $unit sg13_hv_pmos [list w $w_unit l $l_pair ng 1]
+}
+foreach load {ML1 ML2} {
+    device lfc_comparator $load sg13_hv_nmos [list w $w_load l $l_load ng 1]
+}
+foreach {name model w} {MEP1 pmos 2 MEP2 pmos 2 MEN1 nmos 1 MEN2 nmos 1 MRT pmos 4
+        MZA nmos 0.5 MZB nmos 0.5 MZQA nmos 0.5 MZQB nmos 0.5 MZS nmos 0.5
+        MO1P pmos 1 MO1N nmos 0.5 MO2P pmos 2 MO2N nmos 1 MODP pmos 1 MODN nmos 0.5} {
+    device lfc_comparator $name sg13_hv_$model [dict merge [set ${model}_logic] [list w $w]]
+}
+foreach input {MRA MRB} {
+    device lfc_comparator $input sg13_hv_pmos [list w $w_latch l $l_latch ng 1]
+}
+foreach {name model} {MCA pmos MCB pmos MXA nmos MXB nmos} {
+    device lfc_comparator $name sg13_hv_$model [list w $w_cross l $l_cross ng 1]
+}
+
+# About 97 fF of MIM on every switching net slows the latch to a few ns. The kit's
+# PSP model has no voltage limiting, and without them Newton diverges on the enable
+# edges and large time steps hold the latch metastable.
+foreach cap {CNOR CLB CS CA CB CQA CQB CTB CDA CTR CAB CQQ} {
+    device lfc_comparator $cap cap_cmim {w 8 l 8}
+}

@@ -309,22 +309,40 @@ proc ::lofty::compare::write_report {path text} {
 }
 
 proc ::lofty::compare::main {arguments} {
-    lassign [options $arguments {predicted "" values "" report ""}] options positional
+    lassign [options $arguments {predicted "" values "" report "" rows ""}] options positional
     if {[llength $positional] != 1} {
-        error "usage: lofty-pulse compare RECIPE ?-predicted FILE? ?-values FILE? ?-report FILE?"
+        error "usage: lofty-pulse compare RECIPE ?-predicted FILE? ?-values FILE? ?-report FILE? ?-rows ROW,...?"
     }
     set recipe [lindex $positional 0]
     if {![regexp {^[a-z][a-z0-9_]*$} $recipe]} {error "bad recipe name '$recipe'"}
     set defaults [dict create predicted design/$recipe.predicted.tsv \
-            values build/signoff/$recipe/spec/values.csv report doc/reports/$recipe-compare.md]
+            values build/signoff/$recipe/spec/values.csv report doc/reports/$recipe-compare.md rows ""]
     dict for {key value} $options {
         if {$value eq ""} {dict set options $key [dict get $defaults $key]}
     }
     set predicted [dict get $options predicted]
     set values [dict get $options values]
     set report [dict get $options report]
+    set rows [split [dict get $options rows] ,]
+    dict unset options rows
 
+    # Rows left out by -rows are named in the report and the summary, never dropped silently
     set predictions [read_predictions $predicted]
+    set left {}
+    if {[llength $rows]} {
+        set known [lsort -unique [lmap entry $predictions {dict get $entry row}]]
+        foreach row $rows {
+            if {$row ni $known} {error "-rows names $row, which has no prediction in $predicted"}
+        }
+        set left [lsort -unique [lmap entry $predictions {
+            if {[dict get $entry row] in $rows} continue
+            dict get $entry row
+        }]]
+        set predictions [lmap entry $predictions {
+            if {[dict get $entry row] ni $rows} continue
+            set entry
+        }]
+    }
     lassign [group_values [read_values $values]] chosen aside
     set lines [match $predictions $chosen]
 
@@ -337,7 +355,9 @@ proc ::lofty::compare::main {arguments} {
             default         {dict incr counts unpredicted}
         }
     }
-    write_report $report [report_text $recipe $predicted $values $lines $counts $aside]
+    set text [report_text $recipe $predicted $values $lines $counts $aside]
+    if {[llength $left]} {append text "\nNot compared, left out by -rows: [join $left {, }].\n"}
+    write_report $report $text
 
     puts "compare $recipe:"
     foreach line $lines {
@@ -345,6 +365,7 @@ proc ::lofty::compare::main {arguments} {
         set cells [lmap key {row point predicted measured ratio band netlist verdict} {dict get $line $key}]
         puts [format "  %s at %s: predicted %s, measured %s, ratio %s, band %s, netlist %s, %s" {*}$cells]
     }
+    if {[llength $left]} {puts "  not compared, left out by -rows: [join $left {, }]"}
     puts "  [summary $counts] Report in $report."
     return [expr {[dict get $counts fail] > 0}]
 }

@@ -46,6 +46,28 @@ proc ::lofty::recipe::worst {values direction} {
     return [list $best $bestValue]
 }
 
+# Matching constant A (mV um) of DEVICE at a table corner, from lofty-pulse matching
+proc ::lofty::recipe::matching {device corner} {
+    set path [file join $::lofty::lookup::folder matching.tsv]
+    if {![file readable $path]} {error "matching table $path: not readable (lofty-pulse matching builds it)"}
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[lindex $lines 1] ne [join {corner device w l pairs seed sigma_pair_mv avt_mv_um} \t]} {
+        error "matching table $path: unexpected header"
+    }
+    foreach line [lrange $lines 2 end] {
+        set fields [split $line \t]
+        if {[llength $fields] != 8} {error "matching table $path: bad line '$line'"}
+        if {[lindex $fields 0] eq $corner && [lindex $fields 1] eq $device} {
+            set value [lindex $fields 7]
+            if {![string is double -strict $value] || $value <= 0} {error "matching table $path: bad constant '$value'"}
+            return $value
+        }
+    }
+    error "matching table $path: no $device at $corner"
+}
+
 proc ::lofty::recipe::device {cell name model params} {
     variable state
     foreach key {w l} {
@@ -92,7 +114,7 @@ proc ::lofty::recipe::spice {tag deck names} {
 proc ::lofty::recipe::evaluate {path} {
     if {![file readable $path]} {error "recipe $path: not readable"}
     namespace eval ::lofty::recipe::run {}
-    foreach command {table_corner worst device predict unmet note spice get} {
+    foreach command {table_corner worst matching device predict unmet note spice get} {
         interp alias {} ::lofty::recipe::run::$command {} ::lofty::recipe::$command
     }
     interp alias {} ::lofty::recipe::run::lookup {} ::lofty::lookup::at

@@ -45,11 +45,31 @@ Settling takes 40 % of the 0.45 us budget at the slow corner, a little less than
 
 `layout/common.tcl` holds the drawing procedures and `layout/lfc_integrator.tcl` draws the cell in Magic with the kit's generators, reading the sizes file. The two MIM units are stacked in one column and strapped on TopMetal1 by the generator. The top plate leaves the column at its north end on TopMetal1 and comes down a via stack to Metal2, which runs east to the drains of the switch. The bottom plates come down to the guard ring through a via stack on the west side. The NMOS sits below the PMOS, both with their drains on the west, and the drain and source trunks on Metal2 stay 0.3 um clear of the gate pads between the devices. The PMOS has its own n+ well ring, tied to `VDD`. A closed p+ ring with contacts all round on Metal1 encloses everything and carries the `VSS` label. `make check-guard` runs `checks/guard_ring.py` on the GDS.
 
+## Comparator
+
+`lfc_comparator` decides on both clock phases with one latch. A NOR of `PHI1` and `PHI2` enables it, so the decision is made at the start of each phase and every inner net of the latch is reset low in the gaps, which returns `TRIP` to zero there.
+
+| Pin | Direction | Description |
+|---|---|---|
+| `INP` | input | integrating node |
+| `INN` | input | threshold, 1.0 V from the testbench |
+| `PHI1`, `PHI2` | input | non-overlapping phases |
+| `IBIAS` | inout | bias, 1 uA sunk by the testbench or the reference |
+| `TRIP` | output | high for the rest of a phase that found `INP` below `INN` |
+| `VDD`, `VSS` | supply | |
+
+The preamplifier is a PMOS pair in its own well, so that its source-to-bulk voltage is zero and the tables hold it at every corner, with diode-connected NMOS loads. The pair carries 1 uA a side from a tail mirrored twice from `IBIAS`. Its outputs drive the PMOS inputs of a regenerative latch whose inner nets are reset to `VSS`, and `TRIP` is the latch output `qb` after two inverters, with a matching inverter on `qa`.
+
+The recipe sizes the pair from the PMOS matching constant of `lofty-pulse matching` (4.9 mV um at its worst corner). Each side is 3.0/1.25 um, drawn as two units for a common-centroid quad. The loads (0.5/10 um) give the preamplifier a gain of about 3.1, and the mismatch of the loads, the latch inputs (4/1 um) and the cross-coupled pairs (2/1 um) is referred to the input through it. That predicts a 3 sigma offset of 14.2 mV with a mean of zero. The signoff run of 2026-12-24 on the schematic measured mean plus and minus 3 sigma of -10.6 and +10.7 mV at tt, -10.1 and +10.4 mV at `ss_3v0_125c` and -11.3 and +11.1 mV at `ff_3v6_m40c`, so the prediction is about a third too high, mostly because it counts the cross-coupled pairs in full.
+
+Every switching net of the latch, the enable and the output buffer carries an 8 by 8 um MIM (about 97 fF), and two more sit across the latch pairs. They slow the latch to a few ns, which costs nothing at a 450 ns phase but keeps ngspice from diverging on the clock edges (see `doc/reports/simulation-cost.md`). They add at most about 8 uA of supply current at 1 MHz (12 x 97 fF x 3.3 V x 2 MHz).
+
+The offset bench ramps `INP` from 30 mV above to 30 mV below the threshold at 0.5 mV per decision and prints `offset_mv`, the input difference at the first rising edge of `TRIP`. A last drop to 0.5 V below the threshold makes any working comparator trip, and a comparator that never trips prints 1000 mV, which fails the row.
+
 ## Rules for parts not built yet
 
 These come from the second review of the plan (see `doc/design_review.rst`). They bind the parts when they are built.
 
-* `lfc_comparator` has one latch, clocked by `PHI1 or PHI2`, which makes every decision. With two latches, mismatch lets one of them always trip first, and the decisions fall back to 1 us spacing.
 * The bias start-up bench (`startup`) times the 10 us ramp of the row and also prints the final output current (`final_ua`), which `signoff/bias.toml` holds to the current row's 0.5 to 2.5 uA, so a reference left at zero current fails. A second bench (`startupslow`) ramps the supply over 10 ms and prints only its final current, held to the same limits. It is not timed, because the current only settles once the supply is half way up. It runs with a 1 us step, because a 10 ns step costs about 100 s for a 12-transistor cell, and its log keeps the CPU time.
 * A slow ramp lets leakage start the loop, so the 10 ms bench cannot show a missing start-up circuit. The fault `startup_deleted` removes the start-up device and must fail the 10 us start-up row.
 * The `biased` gain bench also prints the converter's supply current (`idd_ua`), which `signoff/bias.toml` holds to the specification's 100 uA at every corner.
