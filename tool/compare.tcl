@@ -5,24 +5,6 @@ proc ::lofty::compare::is_number {text} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
-proc ::lofty::compare::options {arguments defaults} {
-    set options $defaults
-    set positional {}
-    while {[llength $arguments]} {
-        set arguments [lassign $arguments word]
-        if {[string match -* $word]} {
-            set key [string range $word 1 end]
-            if {![dict exists $defaults $key]} {error "unknown option $word"}
-            if {![llength $arguments]} {error "option $word needs a value"}
-            set arguments [lassign $arguments value]
-            dict set options $key $value
-        } else {
-            lappend positional $word
-        }
-    }
-    return [list $options $positional]
-}
-
 # Lines of a file with their numbers, blank lines left out
 proc ::lofty::compare::lines {path what} {
     if {![file isfile $path] || ![file readable $path]} {error "$what $path is not readable"}
@@ -309,7 +291,7 @@ proc ::lofty::compare::write_report {path text} {
 }
 
 proc ::lofty::compare::main {arguments} {
-    lassign [options $arguments {predicted "" values "" report "" rows ""}] options positional
+    lassign [::lofty::size::options $arguments {predicted "" values "" report "" rows ""}] options positional
     if {[llength $positional] != 1} {
         error "usage: lofty-pulse compare RECIPE ?-predicted FILE? ?-values FILE? ?-report FILE? ?-rows ROW,...?"
     }
