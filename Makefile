@@ -10,7 +10,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem wants a writable ~/.xschem, so it gets a home of its own under build/
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-DRAWN := lfc_integrator
+DRAWN := lfc_integrator lfc_comparator
 SCHEMATICS := lfc_integrator lfc_comparator
 
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
@@ -22,7 +22,7 @@ TABLES := $(TABLE_CORNERS:%=build/tables/%.tsv)
 RECIPES := lfc
 
 .PHONY: all test unit tables size resize check-regen netlist layout check-spec check-guard signoff \
-	pending study-switch compare clean
+	pending study-switch study-cost compare clean
 
 all: check-regen netlist layout check-spec check-guard signoff compare
 
@@ -79,6 +79,8 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl design/lfc.sizes.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout: Magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
+build/gds/lfc_comparator.gds: build/netlist/lfc_comparator.spice
+
 check-spec:
 	tclsh tool/check_spec.tcl spec/lfc.tcl signoff/lfc.limits.toml signoff/lfc_full.limits.toml
 	tclsh tool/check_spec.tcl spec/bias.tcl signoff/bias.limits.toml
@@ -123,3 +125,29 @@ pending:
 
 clean:
 	rm -rf build
+
+# CPU per clock period on one thread at tt, 3.3 V, 27 C, with the sign-off's tolerance
+COST_RUNS := offset,netlist offset,extracted cost_proxy,extracted
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+
+study-cost: build/netlist/lfc_comparator.spice build/gds/lfc_comparator.gds
+	@signoff extract signoff/lfc.toml lfc_comparator > /dev/null || { echo "study-cost: extraction failed"; exit 1; }
+	@for run in $(COST_RUNS); do \
+		set -- $$(echo $$run | tr , ' '); \
+		dir=build/study/cost/$$1_$$2; rm -rf $$dir; mkdir -p $$dir; \
+		cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
+		cp build/$$2/lfc_comparator.spice $$dir/cells.spice; \
+		printf '.lib %s/cornerMOShv.lib mos_tt\n.lib %s/cornerCAP.lib cap_typ\n.option reltol=1e-4\n.temp 27\n.param vdd=3.3 vreset=2.0 vthresh=1.0\n' \
+			$(MODELS) $(MODELS) > $$dir/corner.inc; \
+		{ echo "* cost study: benches/$$1.sp on the $$2 comparator"; echo ".include corner.inc"; \
+			echo ".include cells.spice"; sed -e 1d -e '/^\.include/d' benches/$$1.sp; } > $$dir/run.sp; \
+		( cd $$dir && TIMEFORMAT='%U %S' bash -c '{ time PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1; } 2> cpu.txt' ) \
+			|| { echo "study-cost: ngspice failed in $$dir"; exit 1; }; \
+		grep -q 'Timestep too small\|doAnalyses: ' $$dir/run.log && { echo "study-cost: $$dir aborted"; exit 1; }; \
+		periods=$$(awk '/^tran / {sub("u", "", $$3); print $$3; exit}' $$dir/run.sp); \
+		[ -n "$$periods" ] || { echo "study-cost: no tran line in $$dir/run.sp"; exit 1; }; \
+		awk -v run="$$1 on $$2" -v periods=$$periods '{ cpu = $$1 + $$2; \
+			printf "%-24s CPU %6.1f s for %d periods, %5.0f ms a period\n", run, cpu, periods, cpu / periods * 1000 }' \
+			$$dir/cpu.txt; \
+		grep -h '^offset_mv\|^gap_ns' $$dir/run.log || true; \
+	done

@@ -39,7 +39,7 @@ First review
      - A fault planted in the sizes file is overwritten by a build that reruns the sizer, or rejected by the committed-equals-fresh check, so it is never caught.
      - high
      - Fault builds rerun only the netlister and Magic (``make -B netlist layout``).
-     - ``guard_ring_deleted`` and ``cmim_halved_lvs`` in the fault stage of ``signoff run signoff/lfc.toml``, whose builds skip ``make check-regen``; the three sizes-file faults are open
+     - ``guard_ring_deleted``, ``cmim_halved_lvs`` and ``half_width_input`` in the fault stage of ``signoff run signoff/lfc.toml``, whose builds skip ``make check-regen``; ``half_width_input`` patches ``design/lfc.sizes.tcl`` and must fail ``spec:offset`` on the extracted comparator; ``cmim_halved_gain`` and ``reset_stuck_closed`` are open
    * - R6
      - A metal short across the reset switch joins ports ``NODE`` and ``VRESET``, and extraction stops instead of failing the gain row.
      - medium
@@ -49,7 +49,7 @@ First review
      - Predictions keyed by corner alone cannot be found among signoff's labels (``tt temp=125``, area without a corner, offset as two figures).
      - medium
      - Predictions at each row's locked points, matched on signoff's labels, with offset as two ordered figures.
-     - open: ``lofty-pulse compare`` tests with a fixture ``values.csv``
+     - ``tests/compare.test`` with the fixtures under ``tests/cases/compare/``, and ``make compare`` on the offset row after every sign-off run
    * - R8
      - ``lfc_bias`` has no layout in the first release, so its rows stay pending and no release can be cut.
      - medium
@@ -64,7 +64,7 @@ First review
      - The 60-transistor proxy cost 34 to 125 ms per clock period against the 25 ms planned.
      - medium
      - Plan with 40 ms, measure the first clocked cell, and revisit the plan above 50 ms.
-     - ``doc/reports/simulation-cost.md``: the schematic comparator alone measured 294 ms per period, so the plan must be revisited (open in ``signoff/pending``)
+     - ``doc/reports/simulation-cost.md`` from ``make study-cost``: the extracted comparator measured 179 ms per period and with a clocked phase generator 509 ms, so the plan must be revisited (open in ``signoff/pending``)
    * - R11
      - The INL command starts eleven processes but counts as one core, and the 1 nA bench needs 68 to 300 minutes against signoff's 30-minute run limit.
      - high

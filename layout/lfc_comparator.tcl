@@ -1,0 +1,352 @@
+# lfc_comparator: devices in rows, Metal3 tracks in channels, Metal4 spines, MIM columns east
+
+random seed 1
+drc off
+source layout/common.tcl
+set sizes [sizes_of lfc_comparator]
+set netlist [file normalize build/netlist/lfc_comparator.spice]
+file delete -force build/layout/lfc_comparator
+file mkdir build/layout/lfc_comparator build/gds
+cd build/layout/lfc_comparator
+load lfc_comparator -silent
+snap internal
+
+# connectivity from the schematic's netlist
+set handle [open $netlist]
+set pins {}
+while {[gets $handle line] >= 0} {
+    set words [regexp -all -inline {\S+} $line]
+    if {[lindex $words 0] eq ".subckt"} {
+        set pins [lrange $words 2 end]
+    } elseif {[string match X* [lindex $words 0]]} {
+        set name [string range [lindex $words 0] 1 end]
+        if {[lindex $words 3] eq "cap_cmim"} {
+            dict set nets $name [lrange $words 1 2]
+        } else {
+            dict set nets $name [lrange $words 1 4]
+        }
+    }
+}
+close $handle
+if {[llength $pins] == 0} {
+    error "no .subckt line in $netlist"
+}
+
+# rows from the bottom; the quad rows put M1A/M1B and M2A/M2B on the diagonals, dummies at the ends
+set rows {
+    {nmos VSS {ML1 ML2 MXA MXB}}
+    {nmos VSS {MEN1 MEN2 MZS MZA MZB MZQA MZQB MO1N MO2N MODN}}
+    {pmos VDD {MB MT MRT MRA MRB MCA MCB MEP1 MEP2 MO1P MO2P MODP}}
+    {pmos tail {DUMMY M1A M2A DUMMY}}
+    {pmos tail {DUMMY M2B M1B DUMMY}}
+}
+
+# the right-hand device of each matched pair is mirrored, so drains or shared sources meet in the middle
+set mirrored {ML1 M1A M2B MRB MCB MXB}
+
+# The matched nets of the preamplifier and latch run in pairs between VSS shields, on tracks and
+# spines alike. Unshielded, a 100 um spine beside latchb put 9 fF on qb and the latch always fell one way.
+set groups {{outp outn} {a b} {qa qb}}
+set grouped [concat {*}$groups]
+set pitch 0.6
+set gap 0.8
+set quad [dict get $sizes M1A]
+
+# track order of a channel; the pairs go on the side that other stubs never cross
+proc shielded {nets groups side} {
+    set block {}
+    set rest $nets
+    foreach group $groups {
+        lassign $group first second
+        if {$first in $nets && $second in $nets} {
+            lappend block SHIELD $first $second
+            set rest [lsearch -all -inline -exact -not [lsearch -all -inline -exact -not $rest $first] $second]
+        } elseif {$first in $nets || $second in $nets} {
+            error "channel holds only one net of the pair $group"
+        }
+    }
+    if {[llength $block] == 0} {
+        return $nets
+    }
+    lappend block SHIELD
+    return [expr {$side eq "bottom" ? [concat $block $rest] : [concat $rest $block]}]
+}
+
+# track heights of a channel from its lowest; the shields are kept apart for VSS
+proc channel_tracks {slots base row kind} {
+    global pitch shields
+    set heights [dict create]
+    set index 0
+    foreach net $slots {
+        set track [expr {$base + $index * $pitch}]
+        if {$net eq "SHIELD"} {
+            lappend shields [list $row $kind $track]
+        } else {
+            dict set heights $net $track
+        }
+        incr index
+    }
+    return $heights
+}
+
+# placement and terminal positions
+set shields {}
+set stubs {}
+set dummy 0
+set y 0.0
+set row_index 0
+foreach row $rows {
+    lassign $row type bulk names
+    set parts {}
+    foreach name $names {
+        if {$name eq "DUMMY"} {
+            set name D[incr dummy]
+            set size $quad
+            dict set nets $name [list $bulk $bulk $bulk $bulk]
+        } else {
+            set size [dict get $sizes $name]
+        }
+        lappend parts $name $size
+    }
+    set wmax 0.0
+    set gate_nets {}
+    set channel_nets [list $bulk]
+    dict for {name size} $parts {
+        set wmax [expr {max($wmax, [dict get $size w])}]
+        lassign [dict get $nets $name] drain gate source
+        if {$gate ni $gate_nets} {lappend gate_nets $gate}
+        foreach net [list $drain $source] {
+            if {$net ni $channel_nets} {lappend channel_nets $net}
+        }
+    }
+    set gate_slots [shielded $gate_nets $groups bottom]
+    set oy [expr {$y + [llength $gate_slots] * $pitch + 0.6 + $wmax / 2.0 + 0.27}]
+    set gate_track_y [channel_tracks $gate_slots [expr {$y + 0.3}] $row_index gate]
+
+    set x 0.0
+    set active_bottom 1e9
+    foreach {name size} $parts {
+        set w [dict get $size w]
+        set l [dict get $size l]
+        set half [expr {$l / 2.0 + 0.34}]
+        set ox [expr {$x + $half}]
+        box values 0 0 0 0
+        magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf 1 guard 0 topc 0
+        select cell $name
+        lassign [box values] x0 y0 x1 y1
+        set shift [expr {$type eq "pmos" ? 0.095 : 0.0}]
+        move to [um [expr {$ox - ($x1 - $x0) / 2.0}]] [um [expr {$oy + $shift - ($y1 - $y0) / 2.0}]]
+        lassign [dict get $nets $name] drain gate source
+        if {$name in $mirrored} {
+            lassign [list $source $drain] drain source
+        }
+        set sd_middle [expr {$oy + 0.095}]
+        lappend stubs [list sd $row_index $drain [expr {$ox - $l / 2.0 - 0.19}] $sd_middle 0.2]
+        lappend stubs [list sd $row_index $source [expr {$ox + $l / 2.0 + 0.19}] $sd_middle 0.2]
+        lappend stubs [list gate $row_index $gate $ox [expr {$oy - $w / 2.0 - 0.27}] 0.2]
+        set active_bottom [expr {min($active_bottom, $oy + 0.095 - $w / 2.0)}]
+        set x [expr {$ox + $half + $gap}]
+    }
+    set row_end [expr {$x - $gap}]
+
+    # bulk tap along the row, north of the devices
+    set active_top [expr {$oy + 0.095 + $wmax / 2.0}]
+    set tap0 [expr {$active_top + 1.0}]
+    set tap1 [expr {$tap0 + 0.6}]
+    set diffusion [expr {$type eq "pmos" ? "hvnsd" : "hvpsd"}]
+    set contact [expr {$type eq "pmos" ? "hvnsc" : "hvpsc"}]
+    rect $diffusion -1.0 $tap0 [expr {$row_end + 0.2}] $tap1
+    rect metal1 -1.0 $tap0 [expr {$row_end + 0.2}] $tap1
+    rect $contact -0.85 [expr {$tap0 + 0.15}] [expr {$row_end + 0.05}] [expr {$tap1 - 0.15}]
+    rect via1 -0.63 [expr {$tap0 + 0.17}] -0.37 [expr {$tap1 - 0.17}]
+    lappend stubs [list sd $row_index $bulk -0.5 [expr {$tap0 + 0.2}] 0.3]
+    if {$type eq "pmos"} {
+        rect nwell -2.0 [expr {$active_bottom - 0.62}] [expr {$row_end + 0.82}] [expr {$tap1 + 0.62}]
+    }
+
+    set sd_slots [shielded $channel_nets $groups top]
+    set sd_track_y [channel_tracks $sd_slots [expr {$tap1 + 1.2}] $row_index sd]
+    dict set tracks $row_index gate $gate_track_y
+    dict set tracks $row_index sd $sd_track_y
+    set row_x1($row_index) $row_end
+    set y [expr {$tap1 + 1.2 + [llength $sd_slots] * $pitch + 0.9}]
+    incr row_index
+}
+set block_top $y
+
+# spines, one a net, each pair between shields, VSS farthest east next to the MIM plane
+set spine_nets {INP IBIAS tail outp outn VDD a b SHIELD qa qb SHIELD}
+foreach stub $stubs {
+    set net [lindex $stub 2]
+    if {$net ni $spine_nets && $net ne "VSS"} {lappend spine_nets $net}
+}
+foreach pin $pins {
+    if {$pin ni $spine_nets && $pin ne "VSS"} {lappend spine_nets $pin}
+}
+set row_ends [lmap {key value} [array get row_x1] {set value}]
+set spine_x0 [expr {[tcl::mathfunc::max {*}$row_ends] + 2.5}]
+set shield_spines {}
+set index 0
+foreach net $spine_nets {
+    set x [expr {$spine_x0 + $index}]
+    if {$net eq "SHIELD"} {
+        lappend shield_spines $x
+    } else {
+        dict set spine_x $net $x
+    }
+    incr index
+}
+dict set spine_x VSS [expr {$spine_x0 + $index + 1.0}]
+
+# stubs on Metal2 to their tracks, tracks on Metal3 east to the spines
+foreach stub $stubs {
+    lassign $stub kind row net x y0 width
+    set track [dict get $tracks $row $kind $net]
+    set half [expr {$width / 2.0}]
+    if {$kind eq "gate"} {
+        rect metal2 [expr {$x - $half}] [expr {$track - 0.15}] [expr {$x + $half}] [expr {$y0 + 0.1}]
+    } else {
+        rect metal2 [expr {$x - $half}] $y0 [expr {$x + $half}] [expr {$track + 0.15}]
+    }
+    rect via2 [expr {$x - 0.1}] [expr {$track - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.1}]
+    dict lappend reach $row,$kind,$net $x
+}
+set spine_low [dict create]
+set spine_high [dict create]
+proc spine_reach {net y} {
+    global spine_low spine_high
+    if {![dict exists $spine_low $net] || $y < [dict get $spine_low $net]} {dict set spine_low $net $y}
+    if {![dict exists $spine_high $net] || $y > [dict get $spine_high $net]} {dict set spine_high $net $y}
+}
+foreach group $groups {
+    dict for {key xs} $reach {
+        lassign [split $key ,] row kind net
+        if {$net in $group} {
+            dict lappend group_west $row,$kind,$group {*}$xs
+            dict lappend channel_west $row,$kind {*}$xs
+        }
+    }
+}
+dict for {key xs} $reach {
+    lassign [split $key ,] row kind net
+    set track [dict get $tracks $row $kind $net]
+    set west [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+    foreach group $groups {
+        if {$net in $group} {
+            set west [expr {[tcl::mathfunc::min {*}[dict get $group_west $row,$kind,$group]] - 0.15}]
+        }
+    }
+    set east [dict get $spine_x $net]
+    rect metal3 $west [expr {$track - 0.15}] [expr {$east + 0.15}] [expr {$track + 0.15}]
+    rect via3 [expr {$east - 0.1}] [expr {$track - 0.1}] [expr {$east + 0.1}] [expr {$track + 0.1}]
+    spine_reach $net $track
+}
+
+# shield tracks run to the VSS spine and tie the shield spines that they cross
+set vss [dict get $spine_x VSS]
+set vss_tracks {}
+foreach shield $shields {
+    lassign $shield row kind track
+    set west [expr {[tcl::mathfunc::min {*}[dict get $channel_west $row,$kind]] - 0.15}]
+    rect metal3 $west [expr {$track - 0.15}] [expr {$vss + 0.15}] [expr {$track + 0.15}]
+    rect via3 [expr {$vss - 0.1}] [expr {$track - 0.1}] [expr {$vss + 0.1}] [expr {$track + 0.1}]
+    spine_reach VSS $track
+    lappend vss_tracks $track
+}
+dict for {key xs} $reach {
+    lassign [split $key ,] row kind net
+    if {$net eq "VSS"} {lappend vss_tracks [dict get $tracks $row $kind $net]}
+}
+
+# MIM columns: column A holds the two floating units on top, every other unit has its bottom on VSS
+set cap_pitch 12.6
+set col_a [expr {[dict get $spine_x VSS] + 10.5}]
+set col_b [expr {$col_a + 10.2}]
+# the units of matched nets sit side by side in column B, so their straps have equal length
+set column_a {CNOR CLB CTB CDA CAB CQQ}
+set column_b {CA CB CQA CQB CS CTR}
+foreach name [concat $column_a $column_b] {
+    if {![dict exists $nets $name]} {error "no MIM $name in the netlist"}
+}
+if {[llength [concat $column_a $column_b]] != [llength [lsearch -all -glob [dict keys $nets] C*]]} {
+    error "the MIM columns do not hold every MIM of the netlist"
+}
+set cap_y0 4.6
+set straps {}
+set index 0
+foreach name $column_a {
+    set size [dict get $sizes $name]
+    set cy [expr {$cap_y0 + $index * $cap_pitch}]
+    place sg13g2::cap_cmim $name $col_a $cy [list w [dict get $size w] l [dict get $size l]]
+    lassign [dict get $nets $name] top bottom
+    if {$bottom eq "VSS"} {
+        lappend straps [list $top [expr {$col_a - 3.8}] $cy]
+    } else {
+        lappend straps [list $top [expr {$col_a - 3.8}] [expr {$cy + 2.02}]]
+        rect metal5 [expr {$col_a - 7.3}] [expr {$cy - 3.3}] [expr {$col_a - 4.0}] [expr {$cy - 1.46}]
+        rect via5 [expr {$col_a - 6.57}] [expr {$cy - 2.79}] [expr {$col_a - 5.95}] [expr {$cy - 2.17}]
+        lappend straps [list $bottom [expr {$col_a - 5.44}] [expr {$cy - 2.48}]]
+        if {![info exists float_bottom]} {set float_bottom [expr {$cy - 4.6}]}
+    }
+    incr index
+}
+set index 0
+foreach name $column_b {
+    set size [dict get $sizes $name]
+    set cy [expr {$cap_y0 + ($index + 0.5) * $cap_pitch}]
+    place sg13g2::cap_cmim $name $col_b $cy [list w [dict get $size w] l [dict get $size l]]
+    lappend straps [list [lindex [dict get $nets $name] 0] [expr {$col_b - 3.8}] $cy]
+    set col_b_top [expr {$cy + 4.6}]
+    incr index
+}
+
+# TopMetal1 straps west to the spines, down through Metal5 to Metal4
+foreach strap $straps {
+    lassign $strap net east cy
+    set x [dict get $spine_x $net]
+    rect metal6 [expr {$x - 0.82}] [expr {$cy - 0.82}] $east [expr {$cy + 0.82}]
+    rect metal5 [expr {$x - 0.31}] [expr {$cy - 0.31}] [expr {$x + 0.31}] [expr {$cy + 0.31}]
+    rect via5 [expr {$x - 0.31}] [expr {$cy - 0.31}] [expr {$x + 0.31}] [expr {$cy + 0.31}]
+    rect via4 [expr {$x - 0.1}] [expr {$cy - 0.1}] [expr {$x + 0.1}] [expr {$cy + 0.1}]
+    spine_reach $net $cy
+}
+
+# VSS plane on Metal5 under the VSS units, kept clear of the floating units
+set plane_top [expr {$float_bottom - 1.2}]
+rect metal5 [expr {$vss - 0.4}] 0 [expr {$col_a + 4.6}] $plane_top
+rect metal5 [expr {$col_a + 4.6}] 0 [expr {$col_b + 4.6}] $plane_top
+rect metal5 [expr {$col_b - 4.6}] 0 [expr {$col_b + 4.6}] $col_b_top
+for {set yv 1.0} {$yv < $plane_top - 0.5} {set yv [expr {$yv + 2.0}]} {
+    rect via4 [expr {$vss - 0.1}] [expr {$yv - 0.1}] [expr {$vss + 0.1}] [expr {$yv + 0.1}]
+    spine_reach VSS $yv
+}
+
+# Metal4 spines and the ports at their north ends
+set top [expr {max($block_top, $col_b_top) + 1.0}]
+dict for {net x} $spine_x {
+    set low [dict get $spine_low $net]
+    set high [dict get $spine_high $net]
+    if {$net in $pins} {set high $top}
+    rect metal4 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {max($high, $low + 0.5) + 0.15}]
+}
+set shield_low [tcl::mathfunc::min {*}[lmap net $grouped {dict get $spine_low $net}]]
+set shield_high [tcl::mathfunc::max {*}[lmap net $grouped {dict get $spine_high $net}]]
+foreach x $shield_spines {
+    rect metal4 [expr {$x - 0.15}] [expr {$shield_low - 0.15}] [expr {$x + 0.15}] [expr {$shield_high + 0.15}]
+    foreach track $vss_tracks {
+        if {$track >= $shield_low - 0.15 && $track <= $shield_high + 0.15} {
+            rect via3 [expr {$x - 0.1}] [expr {$track - 0.1}] [expr {$x + 0.1}] [expr {$track + 0.1}]
+        }
+    }
+}
+foreach pin $pins {
+    set x [dict get $spine_x $pin]
+    set class [expr {$pin in {INP INN PHI1 PHI2} ? "input" : $pin eq "TRIP" ? "output" : "inout"}]
+    port_label $pin metal4 [expr {$x - 0.15}] [expr {$top - 0.35}] [expr {$x + 0.15}] [expr {$top + 0.15}] $class
+}
+
+select top cell
+writeall force
+cd ../../..
+gds write build/gds/lfc_comparator.gds
+quit -noprompt

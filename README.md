@@ -11,11 +11,11 @@ With 5 pF on the node (a 3 pF photodiode model and a 2 pF `cap_cmim`) the nomina
 | Cell | Schematic | Layout | Sign-off |
 |---|---|---|---|
 | `lfc_integrator` | `xschem/lfc_integrator.sch` | `layout/lfc_integrator.tcl` | DRC, LVS and extraction |
-| `lfc_comparator` | `xschem/lfc_comparator.sch` | not yet | offset met on the schematic |
+| `lfc_comparator` | `xschem/lfc_comparator.sch` | `layout/lfc_comparator.tcl` | DRC, LVS and extraction; offset met after extraction |
 | `lfc_clockgen`, `lfc_control`, `lfc_converter` | not yet | not yet | pending |
 | `lfc_bias` | not yet | not yet | pending |
 
-Every specification row that is not met yet, and every part of the plan that is not built yet, is listed with its reason in `signoff/pending`. Device sizes are written by `lofty-pulse size lfc` from `recipes/lfc.tcl` into `design/lfc.sizes.tcl`, and the build checks that the committed sizes, predictions and schematics equal a fresh run. The tool is described in `doc/tool.md` and the integrator in `doc/design.md`.
+Every specification row that is not met yet, and every part of the plan that is not built yet, is listed with its reason in `signoff/pending`. Device sizes are written by `lofty-pulse size lfc` from `recipes/lfc.tcl` into `design/lfc.sizes.tcl`, and the build checks that the committed sizes, predictions and schematics equal a fresh run. The tool is described in `doc/tool.md`, and the integrator and comparator in `doc/design.md`. `make study-cost` measures the CPU per clock period of the clocked cells (`doc/reports/simulation-cost.md`).
 
 ## Tools
 

@@ -60,11 +60,23 @@ Settling takes 40 % of the 0.45 us budget at the slow corner, a little less than
 
 The preamplifier is a PMOS pair in its own well, so that its source-to-bulk voltage is zero and the tables hold it at every corner, with diode-connected NMOS loads. The pair carries 1 uA a side from a tail mirrored twice from `IBIAS`. Its outputs drive the PMOS inputs of a regenerative latch whose inner nets are reset to `VSS`, and `TRIP` is the latch output `qb` after two inverters, with a matching inverter on `qa`.
 
-The recipe sizes the pair from the PMOS matching constant of `lofty-pulse matching` (4.9 mV um at its worst corner). Each side is 3.0/1.25 um, drawn as two units for a common-centroid quad. The loads (0.5/10 um) give the preamplifier a gain of about 3.1, and the mismatch of the loads, the latch inputs (4/1 um) and the cross-coupled pairs (2/1 um) is referred to the input through it. That predicts a 3 sigma offset of 14.2 mV with a mean of zero. The signoff run of 2026-12-24 on the schematic measured mean plus and minus 3 sigma of -10.6 and +10.7 mV at tt, -10.1 and +10.4 mV at `ss_3v0_125c` and -11.3 and +11.1 mV at `ff_3v6_m40c`, so the prediction is about a third too high, mostly because it counts the cross-coupled pairs in full.
+The recipe sizes the pair from the PMOS matching constant of `lofty-pulse matching` (4.9 mV um at its worst corner). Each side is 3.0/1.25 um, drawn as two units for a common-centroid quad. The loads (0.5/10 um) give the preamplifier a gain of about 3.1, and the mismatch of the loads, the latch inputs (4/1 um) and the cross-coupled pairs (2/1 um) is referred to the input through it. That predicts a 3 sigma offset of 14.2 mV with a mean of zero. The signoff run of 2026-12-24 on the schematic measured mean plus and minus 3 sigma of -10.6 and +10.7 mV at tt, -10.1 and +10.4 mV at `ss_3v0_125c` and -11.3 and +11.1 mV at `ff_3v6_m40c`, so the prediction is about a third too high, mostly because it counts the cross-coupled pairs in full. On the extracted cell (`signoff run signoff/lfc.toml --only drc,lvs,pex,spec`, 2026-12-24) the same figures were -11.0 and +12.8 mV at tt, -11.9 and +12.0 mV at `ss_3v0_125c` and -9.5 and +14.7 mV at `ff_3v6_m40c`. The layout adds a systematic offset of 1 to 3.5 mV (see below), and every figure stays within the prediction's band.
 
 Every switching net of the latch, the enable and the output buffer carries an 8 by 8 um MIM (about 97 fF), and two more sit across the latch pairs. They slow the latch to a few ns, which costs nothing at a 450 ns phase but keeps ngspice from diverging on the clock edges (see `doc/reports/simulation-cost.md`). They add at most about 8 uA of supply current at 1 MHz (12 x 97 fF x 3.3 V x 2 MHz).
 
 The offset bench ramps `INP` from 30 mV above to 30 mV below the threshold at 0.5 mV per decision and prints `offset_mv`, the input difference at the first rising edge of `TRIP`. A last drop to 0.5 V below the threshold makes any working comparator trip, and a comparator that never trips prints 1000 mV, which fails the row.
+
+### Comparator layout
+
+`layout/lfc_comparator.tcl` draws the cell in Magic from the kit's generators. It reads the device sizes from `design/lfc.sizes.tcl` and the connections from the schematic's netlist, so the layout follows both without hand edits. The transistors sit in five rows, from the bottom: the NMOS loads and cross-coupled pair, the other NMOS, every PMOS with its well on `VDD`, and two rows for the input quad. Each row has a tap stripe on its north side, an n+ stripe in the PMOS wells and a p+ stripe in the substrate.
+
+Every source and drain leaves its device on Metal2 upwards into the channel above the row, and every gate leaves downwards into the channel below. In a channel each net has one horizontal Metal3 track, and each track runs east to a vertical Metal4 spine for its net. The 12 MIM units stand in two columns east of the spines and reach them on TopMetal1 straps. Column A holds the two units across the latch at its top, with their bottom plates brought up to TopMetal1 beside them. Every other bottom plate lies on one Metal5 plane that is tied to the `VSS` spine.
+
+The input pair is a common-centroid quad. The first quad row holds `M1A` and `M2A`, the second holds `M2B` and `M1B`, so each side of the pair has one unit on each diagonal. Each row has a dummy at both ends, with all its terminals on `tail`, which the sign-off's LVS drops as shorted. The right-hand device of every matched pair is mirrored, so that the two drains (or shared sources) meet between them.
+
+The matched nets `outp`/`outn`, `a`/`b` and `qa`/`qb` need more care than their devices. A first version of the layout routed them like every other net. Its extracted netlist put 9 fF between `latchb` and `qb` along 100 um of neighbouring spines, and the latch then resolved the same way whatever the input (an offset of -280 mV at tt without mismatch). The pairs now run on neighbouring tracks and spines, with a `VSS` shield track or spine on each side of every pair, and each pair's tracks start at the same place. Their tracks lie at the edge of each channel that the stubs of other nets never cross. The units on `a`, `b`, `qa` and `qb` sit next to each other in column B, so that their straps are equally long. After these changes `signoff sim signoff/lfc.toml offset --samples 0` on the extracted cell printed 1.95 mV at tt, 0.92 mV at `ss_3v0_125c` and 3.47 mV at `ff_3v6_m40c`, against -0.05 mV for the schematic at tt. What is left comes mostly from 2.5 fF more capacitance to `VSS` on `b` than on `a`.
+
+The cell measures 6529 um2 in the sign-off's area figure, and most of it is the two MIM columns.
 
 ## Rules for parts not built yet
 

@@ -5,12 +5,12 @@ The ratio is measured over predicted.
 
 | Row | Point | Predicted | Measured | Ratio | Band | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| offset | tt, 3sigma of 40 samples | -14.24 mV | -10.626 mV | 0.74618 | 0.66 to 1.3 | schematic | pass |
-| offset | tt, 3sigma of 40 samples | 14.24 mV | 10.663 mV | 0.74878 | 0.66 to 1.3 | schematic | pass |
-| offset | ss_3v0_125c, 3sigma of 40 samples | -14.158 mV | -10.128 mV | 0.71535 | 0.66 to 1.3 | schematic | pass |
-| offset | ss_3v0_125c, 3sigma of 40 samples | 14.158 mV | 10.418 mV | 0.7358 | 0.66 to 1.3 | schematic | pass |
-| offset | ff_3v6_m40c, 3sigma of 40 samples | -14.178 mV | -11.286 mV | 0.79605 | 0.66 to 1.3 | schematic | pass |
-| offset | ff_3v6_m40c, 3sigma of 40 samples | 14.178 mV | 11.095 mV | 0.78255 | 0.66 to 1.3 | schematic | pass |
+| offset | tt, 3sigma of 40 samples | -14.24 mV | -10.973 mV | 0.77058 | 0.66 to 1.3 | layout | pass |
+| offset | tt, 3sigma of 40 samples | 14.24 mV | 12.849 mV | 0.90228 | 0.66 to 1.3 | layout | pass |
+| offset | ss_3v0_125c, 3sigma of 40 samples | -14.158 mV | -11.94 mV | 0.84337 | 0.66 to 1.3 | layout | pass |
+| offset | ss_3v0_125c, 3sigma of 40 samples | 14.158 mV | 11.982 mV | 0.84633 | 0.66 to 1.3 | layout | pass |
+| offset | ff_3v6_m40c, 3sigma of 40 samples | -14.178 mV | -9.4964 mV | 0.6698 | 0.66 to 1.3 | layout | pass |
+| offset | ff_3v6_m40c, 3sigma of 40 samples | 14.178 mV | 14.675 mV | 1.035 | 0.66 to 1.3 | layout | pass |
 
 6 predictions: 6 pass, 0 fail. 0 measurements not predicted.
 

@@ -2,18 +2,19 @@
 
 The plan budgets 40 ms of CPU per simulated clock period for the extracted converter and asks for the plan to be revisited above 50 ms. The first clocked cell is `lfc_comparator`, and it alone costs several times that.
 
-## Comparator
+## Comparator and proxy
 
-The figures below come from the offset bench (`benches/offset.sp`, 66 clock periods) on the comparator's schematic netlist at tt, 3.3 V, 27 C, as `signoff sim signoff/lfc.toml offset --corner tt --samples 0` wrote it, rerun on one thread with `/usr/bin/time ngspice -b run.sp` on this machine (8 cores, AMD EPYC, ngspice 45) on 2026-12-24.
+`make study-cost` extracts the comparator with `signoff extract signoff/lfc.toml lfc_comparator` and runs three decks on one thread at tt, 3.3 V and 27 C with `reltol=1e-4`, each for 66 clock periods. The offset bench (`benches/offset.sp`) runs once on the schematic netlist and once on the extracted one. The proxy (`benches/cost_proxy.sp`) stands for the part of the converter that switches in every period: the extracted comparator, driven by a phase generator of two cross-coupled NOR gates with four inverters in each feedback path, all hv devices with 96 fF of MIM on every output, as in the comparator. Its phases come out with a 39.6 ns gap. The input alternates 20 mV either side of the threshold every 3 us, so `TRIP` switches as in a conversion. CPU is user plus system time of the ngspice process, from the run of 2026-12-24 on this machine (8 cores, ngspice 45) while another sign-off run loaded the other cores.
 
-| Options | CPU | Per clock period |
-|---|---|---|
-| defaults | 7.75 s | 117 ms |
-| `reltol=1e-4` (as signed off) | 19.4 s | 294 ms |
+| Deck | Netlist | CPU | Per clock period |
+|---|---|---|---|
+| offset | comparator, schematic | 8.9 s | 134 ms |
+| offset | comparator, extracted | 11.8 s | 179 ms |
+| cost_proxy | extracted comparator and phase generator | 33.6 s | 509 ms |
 
-The whole offset row, 40 mismatch samples at each of the three corners, took 3 min 53 s of wall time and 29.9 min of CPU with `reltol=1e-4` in `signoff run signoff/lfc.toml --only spec` on 8 cores.
+An earlier measurement on the schematic, with a deck that `signoff sim` wrote, gave 294 ms per period with `reltol=1e-4` and 117 ms with the default tolerance. The deck that `signoff sim` writes for the extracted comparator took 12.8 s here, close to the study's 11.8 s, so the two set-ups agree now, and we did not find what made the earlier figure higher.
 
-The extracted comparator has no layout yet, so its figure is not measured. Neither is a clocked proxy of the converter's always-switching part.
+In `signoff run signoff/lfc.toml --only drc,lvs,pex,spec` the offset row on the extracted comparator, 40 mismatch samples at each of the three corners, took 232 s of wall time on 8 cores, and the whole command 3 min 53 s of wall time and 26.2 min of CPU.
 
 ## Why the comparator is expensive
 
@@ -27,4 +28,4 @@ With all three, 120 offset runs of the sized comparator finished without an abor
 
 ## Consequence for the plan
 
-At 294 ms per period the gain bench (about 2,200 periods) needs 11 CPU-minutes per corner for the comparator alone, and the INL short form (about 16,000 periods) 78. The budget of the plan does not hold, so it must be revisited before the converter's benches are written. This is listed in `signoff/pending`.
+The proxy is thirteen times the plan's 40 ms per period. At 509 ms the gain bench (about 2,200 periods) needs 19 CPU-minutes per corner for the always-switching part alone, and the INL short form (about 16,000 periods) 136. The budget of the plan does not hold, so it must be revisited before the converter's benches are written. This is listed in `signoff/pending`.
