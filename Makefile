@@ -22,7 +22,7 @@ TABLES := $(TABLE_CORNERS:%=build/tables/%.tsv)
 RECIPES := lfc
 
 .PHONY: all test unit tables size resize check-regen netlist layout check-spec check-guard signoff \
-	pending study-switch study-cost compare clean
+	pending study-switch study-cost study-latch compare clean
 
 all: check-regen netlist layout check-spec check-guard signoff compare
 
@@ -76,6 +76,7 @@ build/netlist/%.spice: xschem/%.sch
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl design/lfc.sizes.tcl
 	@mkdir -p build/gds build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout: Magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
@@ -128,22 +129,15 @@ clean:
 
 # CPU per clock period on one thread at tt, 3.3 V, 27 C, with the sign-off's tolerance
 COST_RUNS := offset,netlist offset,extracted cost_proxy,extracted
-MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 
-study-cost: build/netlist/lfc_comparator.spice build/gds/lfc_comparator.gds
-	@signoff extract signoff/lfc.toml lfc_comparator > /dev/null || { echo "study-cost: extraction failed"; exit 1; }
+build/extracted/lfc_comparator.spice: build/netlist/lfc_comparator.spice build/gds/lfc_comparator.gds
+	@signoff extract signoff/lfc.toml lfc_comparator > /dev/null || { echo "study: extraction of lfc_comparator failed"; exit 1; }
+
+study-cost: build/extracted/lfc_comparator.spice
 	@for run in $(COST_RUNS); do \
 		set -- $$(echo $$run | tr , ' '); \
-		dir=build/study/cost/$$1_$$2; rm -rf $$dir; mkdir -p $$dir; \
-		cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
-		cp build/$$2/lfc_comparator.spice $$dir/cells.spice; \
-		printf '.lib %s/cornerMOShv.lib mos_tt\n.lib %s/cornerCAP.lib cap_typ\n.option reltol=1e-4\n.temp 27\n.param vdd=3.3 vreset=2.0 vthresh=1.0\n' \
-			$(MODELS) $(MODELS) > $$dir/corner.inc; \
-		{ echo "* cost study: benches/$$1.sp on the $$2 comparator"; echo ".include corner.inc"; \
-			echo ".include cells.spice"; sed -e 1d -e '/^\.include/d' benches/$$1.sp; } > $$dir/run.sp; \
-		( cd $$dir && TIMEFORMAT='%U %S' bash -c '{ time PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1; } 2> cpu.txt' ) \
-			|| { echo "study-cost: ngspice failed in $$dir"; exit 1; }; \
-		grep -q 'Timestep too small\|doAnalyses: ' $$dir/run.log && { echo "study-cost: $$dir aborted"; exit 1; }; \
+		dir=build/study/cost/$$1_$$2; \
+		tool/study.sh $$dir benches/$$1.sp build/$$2/lfc_comparator.spice tt 3.3 27 || exit 1; \
 		periods=$$(awk '/^tran / {sub("u", "", $$3); print $$3; exit}' $$dir/run.sp); \
 		[ -n "$$periods" ] || { echo "study-cost: no tran line in $$dir/run.sp"; exit 1; }; \
 		awk -v run="$$1 on $$2" -v periods=$$periods '{ cpu = $$1 + $$2; \
@@ -151,3 +145,18 @@ study-cost: build/netlist/lfc_comparator.spice build/gds/lfc_comparator.gds
 			$$dir/cpu.txt; \
 		grep -h '^offset_mv\|^gap_ns' $$dir/run.log || true; \
 	done
+
+# Decision delay of the extracted comparator at the slow corner for two input steps; the
+# difference over ln 10 is the latch's regeneration time constant
+LATCH_STEPS := 0.002 0.02
+
+study-latch: build/extracted/lfc_comparator.spice
+	@for step in $(LATCH_STEPS); do \
+		dir=build/study/latch/step_$$step; \
+		tool/study.sh $$dir benches/latch_delay.sp build/extracted/lfc_comparator.spice ss 3.0 125 step=$$step \
+			|| exit 1; \
+		delay=$$(awk '/^delay_ns =/ {print $$3}' $$dir/run.log); \
+		[ -n "$$delay" ] || { echo "study-latch: no delay in $$dir/run.log"; exit 1; }; \
+		echo "$$step $$delay"; \
+	done | awk '{ delay[NR] = $$2; printf "step %5.1f mV: decision %6.2f ns after the enable edge\n", $$1 * 1000, $$2 } \
+		END { if (NR != 2) exit 1; printf "regeneration time constant %.2f ns\n", (delay[1] - delay[2]) / log(10) }'

@@ -64,7 +64,7 @@ First review
      - The 60-transistor proxy cost 34 to 125 ms per clock period against the 25 ms planned.
      - medium
      - Plan with 40 ms, measure the first clocked cell, and revisit the plan above 50 ms.
-     - ``doc/reports/simulation-cost.md`` from ``make study-cost``: the extracted comparator measured 179 ms per period and with a clocked phase generator 509 ms, so the plan must be revisited (open in ``signoff/pending``)
+     - ``doc/reports/simulation-cost.md`` from ``make study-cost``: the extracted comparator measured 179 to 203 ms per period and with a clocked phase generator 485 to 539 ms, so the plan must be revisited (open in ``signoff/pending``)
    * - R11
      - The INL command starts eleven processes but counts as one core, and the 1 nA bench needs 68 to 300 minutes against signoff's 30-minute run limit.
      - high

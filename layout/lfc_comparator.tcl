@@ -41,8 +41,12 @@ set rows {
     {pmos tail {DUMMY M2B M1B DUMMY}}
 }
 
-# the right-hand device of each matched pair is mirrored, so drains or shared sources meet in the middle
+# one device of each matched pair is mirrored, so drains or shared sources meet in the middle
 set mirrored {ML1 M1A M2B MRB MCB MXB}
+set placed [lsearch -all -inline -exact -not [concat {*}[lmap row $rows {lindex $row 2}]] DUMMY]
+dict for {name terminals} $nets {
+    if {[llength $terminals] == 4 && $name ni $placed} {error "transistor $name of the netlist has no row"}
+}
 
 # The matched nets of the preamplifier and latch run in pairs between VSS shields, on tracks and
 # spines alike. Unshielded, a 100 um spine beside latchb put 9 fF on qb and the latch always fell one way.

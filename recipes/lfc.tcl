@@ -164,6 +164,7 @@ foreach corner $ci_corners {
             + pow([sigma_pair $a_n $w_cross $l_cross], 2)}]
     set sigma [expr {sqrt(pow([sigma_pair $a_p $w_side $l_pair], 2)
             + (pow([sigma_pair $a_n $w_load $l_load], 2) + $latch) / pow($gain, 2))}]
+    dict set gains $corner $gain
     set tail [expr {$vthresh + $vgs_p}]
     note [format "comparator at %s: G %.2f, tail %.2f V, outputs %.2f V, sigma %.2f mV" \
             $corner $gain $tail $vgs_n $sigma]
@@ -173,6 +174,32 @@ foreach corner $ci_corners {
     if {3.0 * $sigma > [dict get $spec rows offset max]} {
         unmet offset [format "3 sigma of %.1f mV at %s" [expr {3.0 * $sigma}] $corner]
     }
+}
+
+# Latch regeneration at the slow corner
+#
+# At the metastable point both latch outputs sit at VDD/2, and the NMOS cross pair
+# alone is counted. The capacitance to resolve is one output's MIM, twice the MIM
+# across the outputs, and the wiring (the extracted cell has about 48 fF to other
+# nets and 27 fF between qa and qb on each output). The latch starts from the
+# preamplifier's output for a 0.5 mV input, one step of the offset ramp, and must
+# reach VDD/2 within a tenth of the 450 ns phase, so that RST keeps most of its phase:
+#
+#   t = (C_q + 2 C_qq + C_wire + 2 C_cross) / gm_x * ln((VDD / 2) / (G v_in))
+set phase 450e-9
+set v_step 0.5e-3
+set c_unit [expr {1.5e-15 * 64.0 + 0.04e-15 * 32.0}]
+set c_latch [expr {3.0 * $c_unit + 48e-15 + 2.0 * 27e-15}]
+set vdd_slow 3.0
+set cross [by_vgs sg13_hv_nmos [table_corner ss_3v0_125c] $l_cross [expr {$vdd_slow / 2.0}] 0 [expr {$vdd_slow / 2.0}]]
+set gm_cross [expr {[dict get $cross gm_id] * [dict get $cross id_w] * $w_cross}]
+set start [expr {[dict get $gains ss_3v0_125c] * $v_step}]
+set t_regen [regeneration $c_latch $gm_cross $start [expr {$vdd_slow / 2.0}]]
+note [format "latch at ss_3v0_125c: %.0f fF, gm %.0f uS, tau %.2f ns, %.1f ns from %.2f mV against %.0f ns" \
+        [expr {$c_latch * 1e15}] [expr {$gm_cross * 1e6}] [expr {$c_latch / $gm_cross * 1e9}] [expr {$t_regen * 1e9}] \
+        [expr {$start * 1e3}] [expr {0.1 * $phase * 1e9}]]
+if {$t_regen > 0.1 * $phase} {
+    unmet gain [format "latch regeneration %.1f ns at ss_3v0_125c exceeds a tenth of the phase" [expr {$t_regen * 1e9}]]
 }
 
 set pmos_logic {l 0.4 ng 1}

@@ -74,6 +74,26 @@ test recipe-device-1 {a device without a width is refused} -body {
     ::lofty::recipe::device lfc_integrator MN sg13_hv_nmos {l 0.45}
 } -returnCodes error -result {device lfc_integrator MN: w must be a positive number}
 
+test recipe-regeneration-1 {one e-fold of growth takes one time constant} -body {
+    format %.4g [::lofty::recipe::regeneration 100e-15 10e-6 0.01 [expr {0.01 * exp(1.0)}]]
+} -result 1e-08
+
+test recipe-regeneration-2 {ten times the start takes ln 10 time constants} -body {
+    format %.4g [::lofty::recipe::regeneration 393e-15 125e-6 1e-3 1e-2]
+} -result 7.239e-09
+
+test recipe-regeneration-3 {a start just above the final swing is refused} -body {
+    ::lofty::recipe::regeneration 100e-15 10e-6 1.5001 1.5
+} -returnCodes error -result {regeneration: start 1.5001 V must lie below final 1.5 V}
+
+test recipe-regeneration-4 {a zero transconductance is refused} -body {
+    ::lofty::recipe::regeneration 100e-15 0 1e-3 1.5
+} -returnCodes error -result {regeneration: gm must be a positive number (0)}
+
+test recipe-regeneration-5 {a garbled capacitance is refused} -body {
+    ::lofty::recipe::regeneration 100fF 1e-5 1e-3 1.5
+} -returnCodes error -result {regeneration: capacitance must be a positive number (100fF)}
+
 test recipe-eval-1 {a small recipe sets its device and prediction} -body {
     fresh
     ::lofty::recipe::evaluate $cases/small.tcl

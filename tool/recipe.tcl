@@ -106,6 +106,19 @@ proc ::lofty::recipe::note {text} {
     puts "  $text"
 }
 
+# Time for a latch to grow an imbalance from START to FINAL volts, tau = C / gm
+proc ::lofty::recipe::regeneration {capacitance gm start final} {
+    foreach {name value} [list capacitance $capacitance gm $gm start $start final $final] {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "regeneration: $name must be a positive number ($value)"
+        }
+    }
+    if {$start >= $final} {
+        error "regeneration: start $start V must lie below final $final V"
+    }
+    expr {$capacitance / $gm * log($final / $start)}
+}
+
 proc ::lofty::recipe::spice {tag deck names} {
     return [::lofty::spice::run [get workdir] $tag $deck $names]
 }
@@ -114,7 +127,7 @@ proc ::lofty::recipe::spice {tag deck names} {
 proc ::lofty::recipe::evaluate {path} {
     if {![file readable $path]} {error "recipe $path: not readable"}
     namespace eval ::lofty::recipe::run {}
-    foreach command {table_corner worst matching device predict unmet note spice get} {
+    foreach command {table_corner worst matching device predict unmet note spice get regeneration} {
         interp alias {} ::lofty::recipe::run::$command {} ::lofty::recipe::$command
     }
     interp alias {} ::lofty::recipe::run::lookup {} ::lofty::lookup::at

@@ -1,0 +1,4 @@
+* study cell for tests/study.test
+.subckt empty a b
+r1 a b 1k
+.ends

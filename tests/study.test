@@ -1,0 +1,59 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set scratch build/tests/study
+file delete -force $scratch
+file mkdir $scratch
+
+proc study {args} {
+    set log $::scratch/study.out
+    set code [catch {exec sh tool/study.sh {*}$args >& $log} message options]
+    set status 0
+    if {$code} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    set handle [open $log]
+    set output [string trim [read $handle]]
+    close $handle
+    list $status [lindex [split $output \n] end]
+}
+
+test study-1 {too few arguments is a usage error} -body {
+    study $scratch/one
+} -result {2 {study: usage: study.sh DIR DECK NETLIST PROCESS VDD TEMP [PARAM=VALUE ...]}}
+
+test study-2 {a missing deck fails} -body {
+    study $scratch/two tests/cases/study/none.sp tests/cases/study/cells.spice tt 3.3 27
+} -result {1 {study: no deck tests/cases/study/none.sp}}
+
+test study-3 {a missing netlist fails} -body {
+    study $scratch/three tests/cases/study/garbled.sp tests/cases/study/none.spice tt 3.3 27
+} -result {1 {study: no netlist tests/cases/study/none.spice}}
+
+test study-4 {a deck that ngspice cannot run fails} -body {
+    study $scratch/four tests/cases/study/garbled.sp tests/cases/study/cells.spice tt 3.3 27
+} -result "1 {study: ngspice failed in $scratch/four (see run.log)}"
+
+test study-5 {an unset PDK_ROOT fails} -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    try {
+        study $scratch/five benches/offset.sp tests/cases/study/cells.spice tt 3.3 27
+    } finally {
+        set ::env(PDK_ROOT) $saved
+    }
+} -result {1 {study: PDK_ROOT is not set}}
+
+test study-6 {the folder gets the corner, the parameters and the deck without its includes} -body {
+    study $scratch/six benches/latch_delay.sp tests/cases/study/cells.spice ss 3.0 125 step=0.002
+    set handle [open $scratch/six/corner.inc]
+    set corner [read $handle]
+    close $handle
+    set handle [open $scratch/six/run.sp]
+    set deck [split [read $handle] \n]
+    close $handle
+    list [regexp {mos_ss\n} $corner] [regexp {\.temp 125\n} $corner] [regexp {\.param step=0.002} $corner] \
+        [llength [lsearch -all -regexp $deck {^\.include}]] [lindex $deck 0]
+} -result {1 1 1 2 {* study: benches/latch_delay.sp}}
+
+cleanupTests

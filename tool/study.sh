@@ -1,0 +1,36 @@
+#!/bin/sh
+# Runs one study deck on one thread: study.sh DIR DECK NETLIST PROCESS VDD TEMP [PARAM=VALUE ...]
+# The folder gets the kit's .spiceinit, the corner's models and the cell netlist; cpu.txt holds user and system seconds.
+set -e
+[ $# -ge 6 ] || { echo "study: usage: study.sh DIR DECK NETLIST PROCESS VDD TEMP [PARAM=VALUE ...]"; exit 2; }
+dir=$1 deck=$2 netlist=$3 process=$4 vdd=$5 temp=$6
+shift 6
+[ -n "$PDK_ROOT" ] || { echo "study: PDK_ROOT is not set"; exit 1; }
+[ -s "$deck" ] || { echo "study: no deck $deck"; exit 1; }
+[ -s "$netlist" ] || { echo "study: no netlist $netlist"; exit 1; }
+models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
+rm -rf "$dir"
+mkdir -p "$dir"
+cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/"
+cp "$netlist" "$dir/cells.spice"
+{
+    echo ".lib $models/cornerMOShv.lib mos_$process"
+    echo ".lib $models/cornerCAP.lib cap_typ"
+    echo ".option reltol=1e-4"
+    echo ".temp $temp"
+    echo ".param vdd=$vdd vreset=2.0 vthresh=1.0"
+    for param in "$@"; do echo ".param $param"; done
+} > "$dir/corner.inc"
+{
+    echo "* study: $deck"
+    echo ".include corner.inc"
+    echo ".include cells.spice"
+    sed -e 1d -e '/^\.include/d' "$deck"
+} > "$dir/run.sp"
+cd "$dir"
+status=0
+TIMEFORMAT='%U %S' bash -c '{ time PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1; } 2> cpu.txt' || status=$?
+if [ $status -ne 0 ] || grep -q 'Timestep too small\|doAnalyses: \|Error' run.log; then
+    echo "study: ngspice failed in $dir (see run.log)"
+    exit 1
+fi

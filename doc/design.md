@@ -62,6 +62,8 @@ The preamplifier is a PMOS pair in its own well, so that its source-to-bulk volt
 
 The recipe sizes the pair from the PMOS matching constant of `lofty-pulse matching` (4.9 mV um at its worst corner). Each side is 3.0/1.25 um, drawn as two units for a common-centroid quad. The loads (0.5/10 um) give the preamplifier a gain of about 3.1, and the mismatch of the loads, the latch inputs (4/1 um) and the cross-coupled pairs (2/1 um) is referred to the input through it. That predicts a 3 sigma offset of 14.2 mV with a mean of zero. The signoff run of 2026-12-24 on the schematic measured mean plus and minus 3 sigma of -10.6 and +10.7 mV at tt, -10.1 and +10.4 mV at `ss_3v0_125c` and -11.3 and +11.1 mV at `ff_3v6_m40c`, so the prediction is about a third too high, mostly because it counts the cross-coupled pairs in full. On the extracted cell (`signoff run signoff/lfc.toml --only drc,lvs,pex,spec`, 2026-12-24) the same figures were -11.0 and +12.8 mV at tt, -11.9 and +12.0 mV at `ss_3v0_125c` and -9.5 and +14.7 mV at `ff_3v6_m40c`. The layout adds a systematic offset of 1 to 3.5 mV (see below), and every figure stays within the prediction's band.
 
+The recipe also checks the latch's regeneration at the slow corner. At the metastable point the NMOS cross pair (2/1 um) has 125 uS at `ss_3v0_125c`, and it must resolve about 394 fF on each output (its own MIM, twice the MIM across the outputs, and the wiring that the extraction shows). That is a time constant of 3.14 ns, and a 0.5 mV input, 1.6 mV after the preamplifier, grows to half the supply in 21.5 ns, under the recipe's bound of a tenth of the 450 ns phase. `make study-latch` holds the input of the extracted cell 2 mV and 20 mV below the threshold at `ss_3v0_125c` and printed decisions 45.4 ns and 37.5 ns after the enable edge, so the time constant from simulation is 3.42 ns, 9 % above the hand figure. The rest of the delay comes from the enable gate and the output buffer, which the slowing capacitors also load.
+
 Every switching net of the latch, the enable and the output buffer carries an 8 by 8 um MIM (about 97 fF), and two more sit across the latch pairs. They slow the latch to a few ns, which costs nothing at a 450 ns phase but keeps ngspice from diverging on the clock edges (see `doc/reports/simulation-cost.md`). They add at most about 8 uA of supply current at 1 MHz (12 x 97 fF x 3.3 V x 2 MHz).
 
 The offset bench ramps `INP` from 30 mV above to 30 mV below the threshold at 0.5 mV per decision and prints `offset_mv`, the input difference at the first rising edge of `TRIP`. A last drop to 0.5 V below the threshold makes any working comparator trip, and a comparator that never trips prints 1000 mV, which fails the row.

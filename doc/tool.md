@@ -49,9 +49,11 @@ A recipe is evaluated in a namespace that holds the specification dict (`spec`) 
 | `lookup`, `by_vgs`, `solve` | as above |
 | `table_corner CORNER ?TEMP?` | the table of a locked corner, such as `ss_125` for `ss_3v0_125c` |
 | `worst VALUES max/min` | the worst entry of a list of names and values |
+| `matching DEVICE TABLE` | the Pelgrom constant (mV um) that `lofty-pulse matching` measured for that table corner |
 | `device CELL NAME MODEL PARAMS` | sets a device's `w`, `l` and `ng` (um) |
 | `predict ROW POINT VALUE UNIT {LOW HIGH}` | a prediction at one of signoff's points, with the band that measured over predicted must lie in, narrower than a factor of two |
 | `spice TAG DECK NAMES` | runs a small deck in `build/size/RECIPE/` and returns its printed figures |
+| `regeneration C GM START FINAL` | the time a latch of time constant C/GM needs to grow START volts to FINAL |
 | `unmet ROW REASON` | declares a row that the recipe cannot meet |
 | `note TEXT` | prints a line of the design |
 

@@ -4,13 +4,13 @@ The plan budgets 40 ms of CPU per simulated clock period for the extracted conve
 
 ## Comparator and proxy
 
-`make study-cost` extracts the comparator with `signoff extract signoff/lfc.toml lfc_comparator` and runs three decks on one thread at tt, 3.3 V and 27 C with `reltol=1e-4`, each for 66 clock periods. The offset bench (`benches/offset.sp`) runs once on the schematic netlist and once on the extracted one. The proxy (`benches/cost_proxy.sp`) stands for the part of the converter that switches in every period: the extracted comparator, driven by a phase generator of two cross-coupled NOR gates with four inverters in each feedback path, all hv devices with 96 fF of MIM on every output, as in the comparator. Its phases come out with a 39.6 ns gap. The input alternates 20 mV either side of the threshold every 3 us, so `TRIP` switches as in a conversion. CPU is user plus system time of the ngspice process, from the run of 2026-12-24 on this machine (8 cores, ngspice 45) while another sign-off run loaded the other cores.
+`make study-cost` extracts the comparator with `signoff extract signoff/lfc.toml lfc_comparator` and runs three decks on one thread at tt, 3.3 V and 27 C with `reltol=1e-4`, each for 66 clock periods. The offset bench (`benches/offset.sp`) runs once on the schematic netlist and once on the extracted one. The proxy (`benches/cost_proxy.sp`) stands for the part of the converter that switches in every period: the extracted comparator, driven by a phase generator of two cross-coupled NOR gates with four inverters in each feedback path, all hv devices with 96 fF of MIM on every output, as in the comparator. Its phases come out with a 39.6 ns gap. The input alternates 20 mV either side of the threshold every 3 us, so `TRIP` switches as in a conversion. CPU is user plus system time of the ngspice process. Four runs of `make study-cost` on 2026-12-24 on this machine (8 cores, ngspice 45), two of them while sign-off runs loaded the other cores, gave the ranges below. The same deck varied by up to 20 % from run to run.
 
 | Deck | Netlist | CPU | Per clock period |
 |---|---|---|---|
-| offset | comparator, schematic | 8.9 s | 134 ms |
-| offset | comparator, extracted | 11.8 s | 179 ms |
-| cost_proxy | extracted comparator and phase generator | 33.6 s | 509 ms |
+| offset | comparator, schematic | 8.9 to 10.8 s | 134 to 163 ms |
+| offset | comparator, extracted | 11.8 to 13.4 s | 179 to 203 ms |
+| cost_proxy | extracted comparator and phase generator | 32.0 to 35.6 s | 485 to 539 ms |
 
 An earlier measurement on the schematic, with a deck that `signoff sim` wrote, gave 294 ms per period with `reltol=1e-4` and 117 ms with the default tolerance. The deck that `signoff sim` writes for the extracted comparator took 12.8 s here, close to the study's 11.8 s, so the two set-ups agree now, and we did not find what made the earlier figure higher.
 
@@ -28,4 +28,4 @@ With all three, 120 offset runs of the sized comparator finished without an abor
 
 ## Consequence for the plan
 
-The proxy is thirteen times the plan's 40 ms per period. At 509 ms the gain bench (about 2,200 periods) needs 19 CPU-minutes per corner for the always-switching part alone, and the INL short form (about 16,000 periods) 136. The budget of the plan does not hold, so it must be revisited before the converter's benches are written. This is listed in `signoff/pending`.
+The proxy is twelve to thirteen times the plan's 40 ms per period. At 500 ms the gain bench (about 2,200 periods) needs 18 CPU-minutes per corner for the always-switching part alone, and the INL short form (about 16,000 periods) 133. The budget of the plan does not hold, so it must be revisited before the converter's benches are written. This is listed in `signoff/pending`.
