@@ -102,17 +102,15 @@ SWITCH_POINTS := ss,3.0,125,1.0 ss,3.0,125,2.0 ff,3.6,125,1.0 ff,3.6,125,2.0 tt,
 study-switch: build/netlist/lfc_integrator.spice
 	@for point in $(SWITCH_POINTS); do \
 		set -- $$(echo $$point | tr , ' '); \
-		dir=build/study/switch/$$1_$$2_$$3_$$4; mkdir -p $$dir; \
-		cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$dir/; \
-		printf '.lib cornerMOShv.lib mos_%s\n.lib cornerCAP.lib cap_typ\n.temp %s\n.param supply=%s node=%s\n' \
-			$$1 $$3 $$2 $$4 > $$dir/corner.inc; \
-		( cd $$dir && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/integrator_switch.sp > run.log 2>&1 ) \
-			|| { echo "study-switch: ngspice failed at $$point"; exit 1; }; \
+		dir=build/study/switch/$$1_$$2_$$3_$$4; \
+		tool/study.sh $$dir benches/integrator_switch.sp $< $$1 $$2 $$3 node=$$4 || exit 1; \
+		! grep -q 'source stepping failed' $$dir/run.log \
+			|| { echo "study-switch: the operating point at $$point did not converge"; exit 1; }; \
 		settle=$$(awk '/^settle_ns =/ {print $$3}' $$dir/run.log); \
 		leak=$$(awk '/^leak_pa =/ {print $$3}' $$dir/run.log); \
 		estimate=$$(awk '/^estimate_ns =/ {print $$3}' $$dir/run.log); \
 		[ -n "$$settle" ] && [ -n "$$leak" ] && [ -n "$$estimate" ] || { echo "study-switch: no figures at $$point"; exit 1; }; \
-		printf '%-4s %s V %4s C  node %s V  settle %6.1f ns (R C ln 1000: %6.1f ns)  leakage %6.1f pA\n' \
+		printf '%-4s %s V %4s C  node %s V  settle %6.1f ns (R C ln 1000: %6.1f ns)  leakage %8.3g pA\n' \
 			$$1 $$2 $$3 $$4 $$settle $$estimate $$leak; \
 	done
 
@@ -131,13 +129,15 @@ clean:
 COST_RUNS := offset,netlist offset,extracted cost_proxy,extracted
 
 build/extracted/lfc_comparator.spice: build/netlist/lfc_comparator.spice build/gds/lfc_comparator.gds
-	@signoff extract signoff/lfc.toml lfc_comparator > /dev/null || { echo "study: extraction of lfc_comparator failed"; exit 1; }
+	@mkdir -p build/study
+	@signoff extract signoff/lfc.toml lfc_comparator > build/study/extract.log 2>&1 \
+		|| { echo "study: extraction of lfc_comparator failed (see build/study/extract.log)"; exit 1; }
 
 study-cost: build/extracted/lfc_comparator.spice
 	@for run in $(COST_RUNS); do \
 		set -- $$(echo $$run | tr , ' '); \
 		dir=build/study/cost/$$1_$$2; \
-		tool/study.sh $$dir benches/$$1.sp build/$$2/lfc_comparator.spice tt 3.3 27 || exit 1; \
+		tool/study.sh -o reltol=1e-4 $$dir benches/$$1.sp build/$$2/lfc_comparator.spice tt 3.3 27 || exit 1; \
 		periods=$$(awk '/^tran / {sub("u", "", $$3); print $$3; exit}' $$dir/run.sp); \
 		[ -n "$$periods" ] || { echo "study-cost: no tran line in $$dir/run.sp"; exit 1; }; \
 		awk -v run="$$1 on $$2" -v periods=$$periods '{ cpu = $$1 + $$2; \
@@ -151,12 +151,13 @@ study-cost: build/extracted/lfc_comparator.spice
 LATCH_STEPS := 0.002 0.02
 
 study-latch: build/extracted/lfc_comparator.spice
+	@rm -f build/study/latch/delays
 	@for step in $(LATCH_STEPS); do \
 		dir=build/study/latch/step_$$step; \
-		tool/study.sh $$dir benches/latch_delay.sp build/extracted/lfc_comparator.spice ss 3.0 125 step=$$step \
-			|| exit 1; \
+		tool/study.sh -o reltol=1e-4 $$dir benches/latch_delay.sp $< ss 3.0 125 step=$$step || exit 1; \
 		delay=$$(awk '/^delay_ns =/ {print $$3}' $$dir/run.log); \
 		[ -n "$$delay" ] || { echo "study-latch: no delay in $$dir/run.log"; exit 1; }; \
-		echo "$$step $$delay"; \
-	done | awk '{ delay[NR] = $$2; printf "step %5.1f mV: decision %6.2f ns after the enable edge\n", $$1 * 1000, $$2 } \
-		END { if (NR != 2) exit 1; printf "regeneration time constant %.2f ns\n", (delay[1] - delay[2]) / log(10) }'
+		echo "$$step $$delay" >> build/study/latch/delays; \
+	done
+	@awk '{ delay[NR] = $$2; printf "step %5.1f mV: decision %6.2f ns after the enable edge\n", $$1 * 1000, $$2 } \
+		END { printf "regeneration time constant %.2f ns\n", (delay[1] - delay[2]) / log(10) }' build/study/latch/delays

@@ -98,6 +98,7 @@ set shields {}
 set stubs {}
 set dummy 0
 set y 0.0
+set rows_east 0.0
 set row_index 0
 foreach row $rows {
     lassign $row type bulk names
@@ -172,7 +173,7 @@ foreach row $rows {
     set sd_track_y [channel_tracks $sd_slots [expr {$tap1 + 1.2}] $row_index sd]
     dict set tracks $row_index gate $gate_track_y
     dict set tracks $row_index sd $sd_track_y
-    set row_x1($row_index) $row_end
+    set rows_east [expr {max($rows_east, $row_end)}]
     set y [expr {$tap1 + 1.2 + [llength $sd_slots] * $pitch + 0.9}]
     incr row_index
 }
@@ -187,8 +188,7 @@ foreach stub $stubs {
 foreach pin $pins {
     if {$pin ni $spine_nets && $pin ne "VSS"} {lappend spine_nets $pin}
 }
-set row_ends [lmap {key value} [array get row_x1] {set value}]
-set spine_x0 [expr {[tcl::mathfunc::max {*}$row_ends] + 2.5}]
+set spine_x0 [expr {$rows_east + 2.5}]
 set shield_spines {}
 set index 0
 foreach net $spine_nets {
@@ -222,24 +222,24 @@ proc spine_reach {net y} {
     if {![dict exists $spine_low $net] || $y < [dict get $spine_low $net]} {dict set spine_low $net $y}
     if {![dict exists $spine_high $net] || $y > [dict get $spine_high $net]} {dict set spine_high $net $y}
 }
-foreach group $groups {
-    dict for {key xs} $reach {
-        lassign [split $key ,] row kind net
+# the two tracks of a pair start together, and the shields at the first of all pairs
+dict for {key xs} $reach {
+    lassign [split $key ,] row kind net
+    foreach group $groups {
         if {$net in $group} {
             dict lappend group_west $row,$kind,$group {*}$xs
             dict lappend channel_west $row,$kind {*}$xs
+            dict set group_of $net $group
         }
     }
 }
 dict for {key xs} $reach {
     lassign [split $key ,] row kind net
     set track [dict get $tracks $row $kind $net]
-    set west [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
-    foreach group $groups {
-        if {$net in $group} {
-            set west [expr {[tcl::mathfunc::min {*}[dict get $group_west $row,$kind,$group]] - 0.15}]
-        }
+    if {[dict exists $group_of $net]} {
+        set xs [dict get $group_west $row,$kind,[dict get $group_of $net]]
     }
+    set west [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
     set east [dict get $spine_x $net]
     rect metal3 $west [expr {$track - 0.15}] [expr {$east + 0.15}] [expr {$track + 0.15}]
     rect via3 [expr {$east - 0.1}] [expr {$track - 0.1}] [expr {$east + 0.1}] [expr {$track + 0.1}]
@@ -262,45 +262,58 @@ dict for {key xs} $reach {
     if {$net eq "VSS"} {lappend vss_tracks [dict get $tracks $row $kind $net]}
 }
 
-# MIM columns: column A holds the two floating units on top, every other unit has its bottom on VSS
-set cap_pitch 12.6
-set col_a [expr {[dict get $spine_x VSS] + 10.5}]
-set col_b [expr {$col_a + 10.2}]
-# the units of matched nets sit side by side in column B, so their straps have equal length
+# MIM columns: column A holds the two floating units on top, every other unit has its bottom on VSS.
+# The units of matched nets sit side by side in column B, so their straps have equal length.
 set column_a {CNOR CLB CTB CDA CAB CQQ}
 set column_b {CA CB CQA CQB CS CTR}
+if {[lsort [concat $column_a $column_b]] ne [lsort [lsearch -all -inline -glob [dict keys $nets] C*]]} {
+    error "the MIM columns do not hold exactly the MIMs of the netlist"
+}
+set side [dict get $sizes CNOR w]
 foreach name [concat $column_a $column_b] {
-    if {![dict exists $nets $name]} {error "no MIM $name in the netlist"}
+    if {[dict get $sizes $name w] != $side || [dict get $sizes $name l] != $side} {
+        error "MIM $name is not a $side um square like the others"
+    }
 }
-if {[llength [concat $column_a $column_b]] != [llength [lsearch -all -glob [dict keys $nets] C*]]} {
-    error "the MIM columns do not hold every MIM of the netlist"
-}
-set cap_y0 4.6
+
+# generator geometry: Metal5 plate 0.6 um outside the MIM, TopMetal1 plate 0.2 um inside
+set plate [expr {$side / 2.0 + 0.6}]
+set top_plate [expr {$side / 2.0 - 0.2}]
+set tm1 1.64
+
+# column B's straps pass between column A's units, one TopMetal1 space clear of both, and
+# the tabs of the floating units stay 3 um east of the VSS spine
+set cap_pitch [expr {ceil(20.0 * ($top_plate + 1.5 * $tm1)) / 10.0}]
+set col_a [expr {[dict get $spine_x VSS] + $plate + 5.9}]
+set col_b [expr {$col_a + 2.0 * $plate + 1.0}]
+set cap_y0 $plate
 set straps {}
 set index 0
 foreach name $column_a {
-    set size [dict get $sizes $name]
     set cy [expr {$cap_y0 + $index * $cap_pitch}]
-    place sg13g2::cap_cmim $name $col_a $cy [list w [dict get $size w] l [dict get $size l]]
+    place sg13g2::cap_cmim $name $col_a $cy [list w $side l $side]
     lassign [dict get $nets $name] top bottom
     if {$bottom eq "VSS"} {
-        lappend straps [list $top [expr {$col_a - 3.8}] $cy]
+        lappend straps [list $top [expr {$col_a - $top_plate}] $cy]
     } else {
-        lappend straps [list $top [expr {$col_a - 3.8}] [expr {$cy + 2.02}]]
-        rect metal5 [expr {$col_a - 7.3}] [expr {$cy - 3.3}] [expr {$col_a - 4.0}] [expr {$cy - 1.46}]
-        rect via5 [expr {$col_a - 6.57}] [expr {$cy - 2.79}] [expr {$col_a - 5.95}] [expr {$cy - 2.17}]
-        lappend straps [list $bottom [expr {$col_a - 5.44}] [expr {$cy - 2.48}]]
-        if {![info exists float_bottom]} {set float_bottom [expr {$cy - 4.6}]}
+        # top strap high on the plate; the bottom plate reaches TopMetal1 on a tab west of the unit
+        set bottom_y [expr {$cy - 2.48}]
+        set landing [expr {$col_a - $top_plate - $tm1}]
+        set via [expr {$landing - $tm1 / 2.0}]
+        lappend straps [list $top [expr {$col_a - $top_plate}] [expr {$cy + 2.02}]]
+        rect metal5 [expr {$via - 1.04}] [expr {$bottom_y - 0.82}] [expr {$col_a - $side / 2.0}] [expr {$bottom_y + 1.02}]
+        rect via5 [expr {$via - 0.31}] [expr {$bottom_y - 0.31}] [expr {$via + 0.31}] [expr {$bottom_y + 0.31}]
+        lappend straps [list $bottom $landing $bottom_y]
+        if {![info exists float_bottom]} {set float_bottom [expr {$cy - $plate}]}
     }
     incr index
 }
 set index 0
 foreach name $column_b {
-    set size [dict get $sizes $name]
     set cy [expr {$cap_y0 + ($index + 0.5) * $cap_pitch}]
-    place sg13g2::cap_cmim $name $col_b $cy [list w [dict get $size w] l [dict get $size l]]
-    lappend straps [list [lindex [dict get $nets $name] 0] [expr {$col_b - 3.8}] $cy]
-    set col_b_top [expr {$cy + 4.6}]
+    place sg13g2::cap_cmim $name $col_b $cy [list w $side l $side]
+    lappend straps [list [lindex [dict get $nets $name] 0] [expr {$col_b - $top_plate}] $cy]
+    set col_b_top [expr {$cy + $plate}]
     incr index
 }
 
@@ -317,9 +330,8 @@ foreach strap $straps {
 
 # VSS plane on Metal5 under the VSS units, kept clear of the floating units
 set plane_top [expr {$float_bottom - 1.2}]
-rect metal5 [expr {$vss - 0.4}] 0 [expr {$col_a + 4.6}] $plane_top
-rect metal5 [expr {$col_a + 4.6}] 0 [expr {$col_b + 4.6}] $plane_top
-rect metal5 [expr {$col_b - 4.6}] 0 [expr {$col_b + 4.6}] $col_b_top
+rect metal5 [expr {$vss - 0.4}] 0 [expr {$col_b + $plate}] $plane_top
+rect metal5 [expr {$col_b - $plate}] 0 [expr {$col_b + $plate}] $col_b_top
 for {set yv 1.0} {$yv < $plane_top - 0.5} {set yv [expr {$yv + 2.0}]} {
     rect via4 [expr {$vss - 0.1}] [expr {$yv - 0.1}] [expr {$vss + 0.1}] [expr {$yv + 0.1}]
     spine_reach VSS $yv

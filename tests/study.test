@@ -20,7 +20,7 @@ proc study {args} {
 
 test study-1 {too few arguments is a usage error} -body {
     study $scratch/one
-} -result {2 {study: usage: study.sh DIR DECK NETLIST PROCESS VDD TEMP [PARAM=VALUE ...]}}
+} -result {2 {study: usage: study.sh [-o OPTIONS] DIR DECK NETLIST PROCESS VDD TEMP [PARAM=VALUE ...]}}
 
 test study-2 {a missing deck fails} -body {
     study $scratch/two tests/cases/study/none.sp tests/cases/study/cells.spice tt 3.3 27
@@ -44,6 +44,10 @@ test study-5 {an unset PDK_ROOT fails} -body {
     }
 } -result {1 {study: PDK_ROOT is not set}}
 
+test study-1b {-o without its value is a usage error} -body {
+    study -o
+} -result {2 {study: usage: study.sh [-o OPTIONS] DIR DECK NETLIST PROCESS VDD TEMP [PARAM=VALUE ...]}}
+
 test study-6 {the folder gets the corner, the parameters and the deck without its includes} -body {
     study $scratch/six benches/latch_delay.sp tests/cases/study/cells.spice ss 3.0 125 step=0.002
     set handle [open $scratch/six/corner.inc]
@@ -53,7 +57,15 @@ test study-6 {the folder gets the corner, the parameters and the deck without it
     set deck [split [read $handle] \n]
     close $handle
     list [regexp {mos_ss\n} $corner] [regexp {\.temp 125\n} $corner] [regexp {\.param step=0.002} $corner] \
-        [llength [lsearch -all -regexp $deck {^\.include}]] [lindex $deck 0]
-} -result {1 1 1 2 {* study: benches/latch_delay.sp}}
+        [regexp {\.option} $corner] [llength [lsearch -all -regexp $deck {^\.include}]] [lindex $deck 0]
+} -result {1 1 1 0 2 {* study: benches/latch_delay.sp}}
+
+test study-7 {-o puts its options into the corner} -body {
+    study -o reltol=1e-4 $scratch/seven benches/latch_delay.sp tests/cases/study/cells.spice tt 3.3 27
+    set handle [open $scratch/seven/corner.inc]
+    set corner [read $handle]
+    close $handle
+    regexp {\.option reltol=1e-4\n} $corner
+} -result 1
 
 cleanupTests

@@ -31,6 +31,12 @@ proc ::lofty::spice::run {base tag deck names} {
     if {$failed} {error "ngspice failed in $dir: [lindex [split $message \n] 0]"}
     if {[regexp -line {^.*(Error|error:).*$} $log line]} {error "ngspice reported '$line' in $dir"}
 
+    # After gmin and source stepping fail, ngspice takes the end of a pseudo-transient as the
+    # operating point. For a leakage of a few pA that state was off by orders of magnitude.
+    if {[string match "*source stepping failed*" $log]} {
+        error "ngspice found no operating point in $dir (gmin and source stepping failed)"
+    }
+
     set figures {}
     foreach line [split $log \n] {
         if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] && [string is double -strict $value]} {

@@ -1,8 +1,15 @@
 #!/bin/sh
-# Runs one study deck on one thread: study.sh DIR DECK NETLIST PROCESS VDD TEMP [PARAM=VALUE ...]
+# Runs one study deck on one thread: study.sh [-o OPTIONS] DIR DECK NETLIST PROCESS VDD TEMP [PARAM=VALUE ...]
 # The folder gets the kit's .spiceinit, the corner's models and the cell netlist; cpu.txt holds user and system seconds.
 set -e
-[ $# -ge 6 ] || { echo "study: usage: study.sh DIR DECK NETLIST PROCESS VDD TEMP [PARAM=VALUE ...]"; exit 2; }
+usage="study: usage: study.sh [-o OPTIONS] DIR DECK NETLIST PROCESS VDD TEMP [PARAM=VALUE ...]"
+options=
+if [ "$1" = "-o" ]; then
+    [ $# -ge 2 ] || { echo "$usage"; exit 2; }
+    options=$2
+    shift 2
+fi
+[ $# -ge 6 ] || { echo "$usage"; exit 2; }
 dir=$1 deck=$2 netlist=$3 process=$4 vdd=$5 temp=$6
 shift 6
 [ -n "$PDK_ROOT" ] || { echo "study: PDK_ROOT is not set"; exit 1; }
@@ -16,7 +23,7 @@ cp "$netlist" "$dir/cells.spice"
 {
     echo ".lib $models/cornerMOShv.lib mos_$process"
     echo ".lib $models/cornerCAP.lib cap_typ"
-    echo ".option reltol=1e-4"
+    [ -z "$options" ] || echo ".option $options"
     echo ".temp $temp"
     echo ".param vdd=$vdd vreset=2.0 vthresh=1.0"
     for param in "$@"; do echo ".param $param"; done

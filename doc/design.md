@@ -29,7 +29,7 @@ With no photocurrent the node rests at `VRESET` behind the open switch. The reci
 | `ss_3v0_125c temp=125` | -5.8 pA |
 | `ff_3v6_m40c temp=125` | -10.3 pA |
 
-`make study-switch` runs `benches/integrator_switch.sp` on the schematic netlist with 3.3 pF added in the testbench, and printed the figures below on this machine. Settling is the time from the gate edge until the node is within 1 mV of 2.0 V, here with both devices conducting. The estimate beside it is R C ln 1000, with R the on-resistance from an operating point at 10 mV across the switch, so it is a second simulation of the same figure. Leakage is the current into the devices with the switch open and `VRESET` at 2.0 V. It is negative, so it flows into the node.
+`make study-switch` runs `benches/integrator_switch.sp` on the schematic netlist with 3.3 pF added in the testbench, and printed the figures below on this machine on 2026-12-24. Settling is the time from the gate edge until the node is within 1 mV of 2.0 V, here with both devices conducting. The estimate beside it is R C ln 1000, with R the on-resistance from an operating point at 10 mV across the switch, so it is a second simulation of the same figure. Leakage is the current into the devices with the switch open and `VRESET` at 2.0 V. It is negative, so it flows into the node.
 
 | Corner | Node | Settling | R C ln 1000 | Leakage |
 |---|---|---|---|---|
@@ -37,9 +37,11 @@ With no photocurrent the node rests at `VRESET` behind the open switch. The reci
 | ss, 3.0 V, 125 C | 2.0 V | | | -5.8 pA |
 | ff, 3.6 V, 125 C | 1.0 V | 62.9 ns | 59.1 ns | -23.1 pA |
 | ff, 3.6 V, 125 C | 2.0 V | | | -10.3 pA |
-| tt, 3.3 V, 27 C | 1.0 V | 73.4 ns | 70.6 ns | -41.4 pA |
+| tt, 3.3 V, 27 C | 1.0 V | 73.4 ns | 70.6 ns | -0.017 pA |
 
-Settling takes 40 % of the 0.45 us budget at the slow corner, a little less than the recipe's 217 ns because the NMOS helps early in the step. The leakage at 2.0 V matches the recipe's predictions. It grows when the node sits lower, to 23 pA at 1.0 V at the fast corner, so the leakage bench must hold the node at `VRESET` to measure what the recipe predicts. The 41 pA at 27 C with the node at 1.0 V changes little with temperature, which points at gate-induced drain leakage rather than junction leakage.
+Settling takes 40 % of the 0.45 us budget at the slow corner, a little less than the recipe's 217 ns because the NMOS helps early in the step. The leakage at 2.0 V matches the recipe's predictions. It grows when the node sits lower, to 23 pA at 1.0 V at the fast corner, so the leakage bench must hold the node at `VRESET` to measure what the recipe predicts. At 27 C the leakage is negligible.
+
+An earlier version of the bench printed -41.4 pA at 27 C. Its settling node has no DC path while the switch is open, and at 27 C, where the devices leak least, ngspice found no operating point by gmin or source stepping and took the end of a pseudo-transient instead. The bench now ties that node to ground through 1 TOhm, and `make study-switch` fails when gmin and source stepping both fail. The recipe's own leakage runs (`tool/spice.tcl`) refuse such a point too.
 
 ### Layout
 
