@@ -115,9 +115,9 @@ study-switch: build/netlist/lfc_integrator.spice
 	done
 
 # Predictions against signoff's measurements of the last run. Leakage waits for
-# its bench, so only the offset row is compared yet.
+# its bench, so only the offset rows are compared yet.
 compare:
-	tclsh bin/lofty-pulse compare lfc -rows offset
+	tclsh bin/lofty-pulse compare lfc -rows offset,offset_bias_high,offset_bias_low
 
 pending:
 	@cat signoff/pending
@@ -125,8 +125,12 @@ pending:
 clean:
 	rm -rf build
 
-# CPU per clock period on one thread at tt, 3.3 V, 27 C, with the sign-off's tolerance
-COST_RUNS := offset,netlist offset,extracted cost_proxy,extracted
+# CPU per clock period on one thread at tt, 3.3 V, 27 C, with the sign-off's options. Each
+# run names its deck, netlist and simulated clock periods (the offset search runs eight
+# transients of 1.3 us)
+COST_RUNS := offset_ramp,netlist,66 offset_ramp,extracted,66 offset,netlist,10.4 offset,extracted,10.4 \
+	cost_proxy,extracted,66
+SPICE_OPTIONS = $(shell sed -n 's/^options = "\(.*\)"$$/\1/p' signoff/lfc.toml)
 
 build/extracted/lfc_comparator.spice: build/netlist/lfc_comparator.spice build/gds/lfc_comparator.gds
 	@mkdir -p build/study
@@ -134,14 +138,14 @@ build/extracted/lfc_comparator.spice: build/netlist/lfc_comparator.spice build/g
 		|| { echo "study: extraction of lfc_comparator failed (see build/study/extract.log)"; exit 1; }
 
 study-cost: build/extracted/lfc_comparator.spice
+	@[ -n "$(SPICE_OPTIONS)" ] || { echo "study-cost: no [spice] options in signoff/lfc.toml"; exit 1; }
+	@echo "study-cost: options $(SPICE_OPTIONS)"
 	@for run in $(COST_RUNS); do \
 		set -- $$(echo $$run | tr , ' '); \
 		dir=build/study/cost/$$1_$$2; \
-		tool/study.sh -o reltol=1e-4 $$dir benches/$$1.sp build/$$2/lfc_comparator.spice tt 3.3 27 || exit 1; \
-		periods=$$(awk '/^tran / {sub("u", "", $$3); print $$3; exit}' $$dir/run.sp); \
-		[ -n "$$periods" ] || { echo "study-cost: no tran line in $$dir/run.sp"; exit 1; }; \
-		awk -v run="$$1 on $$2" -v periods=$$periods '{ cpu = $$1 + $$2; \
-			printf "%-24s CPU %6.1f s for %d periods, %5.0f ms a period\n", run, cpu, periods, cpu / periods * 1000 }' \
+		tool/study.sh -o "$(SPICE_OPTIONS)" $$dir benches/$$1.sp build/$$2/lfc_comparator.spice tt 3.3 27 || exit 1; \
+		awk -v run="$$1 on $$2" -v periods=$$3 '{ cpu = $$1 + $$2; \
+			printf "%-26s CPU %6.1f s for %4.1f periods, %5.0f ms a period\n", run, cpu, periods, cpu / periods * 1000 }' \
 			$$dir/cpu.txt; \
 		grep -h '^offset_mv\|^gap_ns' $$dir/run.log || true; \
 	done
@@ -154,7 +158,7 @@ study-latch: build/extracted/lfc_comparator.spice
 	@rm -f build/study/latch/delays
 	@for step in $(LATCH_STEPS); do \
 		dir=build/study/latch/step_$$step; \
-		tool/study.sh -o reltol=1e-4 $$dir benches/latch_delay.sp $< ss 3.0 125 step=$$step || exit 1; \
+		tool/study.sh -o "$(SPICE_OPTIONS)" $$dir benches/latch_delay.sp $< ss 3.0 125 step=$$step || exit 1; \
 		delay=$$(awk '/^delay_ns =/ {print $$3}' $$dir/run.log); \
 		[ -n "$$delay" ] || { echo "study-latch: no delay in $$dir/run.log"; exit 1; }; \
 		echo "$$step $$delay" >> build/study/latch/delays; \

@@ -2,13 +2,13 @@
 set sizes {
     lfc_comparator {
         MB {model sg13_hv_pmos w 2 l 2 ng 1}
-        MT {model sg13_hv_pmos w 4 l 2 ng 1}
-        M1A {model sg13_hv_pmos w 1.5 l 1.25 ng 1}
-        M1B {model sg13_hv_pmos w 1.5 l 1.25 ng 1}
-        M2A {model sg13_hv_pmos w 1.5 l 1.25 ng 1}
-        M2B {model sg13_hv_pmos w 1.5 l 1.25 ng 1}
-        ML1 {model sg13_hv_nmos w 0.5 l 10 ng 1}
-        ML2 {model sg13_hv_nmos w 0.5 l 10 ng 1}
+        MT {model sg13_hv_pmos w 8 l 2 ng 1}
+        M1A {model sg13_hv_pmos w 6 l 0.6 ng 1}
+        M1B {model sg13_hv_pmos w 6 l 0.6 ng 1}
+        M2A {model sg13_hv_pmos w 6 l 0.6 ng 1}
+        M2B {model sg13_hv_pmos w 6 l 0.6 ng 1}
+        ML1 {model sg13_hv_nmos w 0.95 l 5 ng 1}
+        ML2 {model sg13_hv_nmos w 0.95 l 5 ng 1}
         MEP1 {model sg13_hv_pmos l 0.4 ng 1 w 2}
         MEP2 {model sg13_hv_pmos l 0.4 ng 1 w 2}
         MEN1 {model sg13_hv_nmos l 0.45 ng 1 w 1}
@@ -25,12 +25,12 @@ set sizes {
         MO2N {model sg13_hv_nmos l 0.45 ng 1 w 1}
         MODP {model sg13_hv_pmos l 0.4 ng 1 w 1}
         MODN {model sg13_hv_nmos l 0.45 ng 1 w 0.5}
-        MRA {model sg13_hv_pmos w 4 l 1 ng 1}
-        MRB {model sg13_hv_pmos w 4 l 1 ng 1}
-        MCA {model sg13_hv_pmos w 2 l 1 ng 1}
-        MCB {model sg13_hv_pmos w 2 l 1 ng 1}
-        MXA {model sg13_hv_nmos w 2 l 1 ng 1}
-        MXB {model sg13_hv_nmos w 2 l 1 ng 1}
+        MRA {model sg13_hv_pmos w 2 l 1 ng 1}
+        MRB {model sg13_hv_pmos w 2 l 1 ng 1}
+        MCA {model sg13_hv_pmos w 6 l 3 ng 1}
+        MCB {model sg13_hv_pmos w 6 l 3 ng 1}
+        MXA {model sg13_hv_nmos w 6 l 3 ng 1}
+        MXB {model sg13_hv_nmos w 6 l 3 ng 1}
         CNOR {model cap_cmim w 8 l 8}
         CLB {model cap_cmim w 8 l 8}
         CS {model cap_cmim w 8 l 8}

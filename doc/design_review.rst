@@ -155,3 +155,73 @@ The changes of the second set were given to a reviewer with the requirements and
      - low
      - The recipe predicts every row of the project's configurations and ``compare`` covers them.
      - open: ``lofty-pulse compare``
+
+Review of the built comparator
+------------------------------
+
+A review of the extracted comparator, sized for a 1 uA ``IBIAS`` and a 40 ns gap, ran the offset bench at the ends of the reference's current range (0.5 to 2.5 uA) and of the plan's non-overlap gap (20 to 50 ns), with 40 mismatch samples each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ``ss_3v0_125c`` and 2.5 uA the 0.5/10 um diode loads put ``outp`` at 1.84 V with ``tail`` at 1.96 V, so the input pair ran in triode and the preamplifier gain fell from 3.32 to 0.43. Mean minus 3 sigma was -41.0 mV.
+     - high
+     - The recipe sizes the loads at 2.5 uA, ``ss_3v0_125c``: their gate voltage must stay 0.15 V below ``VTHRESH`` + abs(VTp). The loads are now 0.95/5 um, at 1.44 V against 1.46 V, with a gain of 4.33 there. The pair is 12/0.6 um a side in two units.
+     - ``offset_bias_high`` at tt and ``ss_3v0_125c``, 2.5 uA, 50 ns gap
+   * - C2
+     - At ``ff_3v6_m40c``, 0.5 uA and a 20 ns gap the offset without mismatch rose to +10.46 mV and mean plus 3 sigma to +21.96 mV. The latch's coupling onto ``outn`` was about four times that onto ``outp``, the slow loads did not recover within the gap, and every sample tripped on the same phase.
+     - high
+     - The layout gives ``outp`` and ``outn`` equal tracks and spines between split ``VSS`` shields, places the MIM units so that no matched net sees another net on one side only, and trims the top-plate spines of ``a`` and ``qa`` to the lengths of ``b`` and ``qb``. The loads are shorter (L 5 um against 10 um). Without mismatch both phases now decide within 0.5 mV of each other at both ends of the range, and the point of C2 reads -0.5 mV. The recipe's recovery check (3 tau of the preamplifier outputs within the 20 ns gap) is still missed, at 28.2 ns here and at 38.5 ns at ``ss_3v0_125c``, and is listed.
+     - ``offset_bias_low`` at tt and ``ff_3v6_m40c``, 0.5 uA, 20 ns gap; the phase sweep in ``doc/design.md``; open: ``recipe:lfc:recovery`` and ``plan:offset-low-ss``
+   * - C3
+     - ``benches/offset.sp`` fixed ``IBIAS`` at 1 uA and the gap at 40 ns, so the offset row passed while C1 and C2 failed.
+     - medium
+     - ``ibias`` and ``gap`` are parameters of the bench, with defaults of 1 uA and 40 ns for the locked row, and the own rows set them with ``at``. The 66-period ramp became a successive-approximation search of eight 1.3 us runs on the same 0.5 mV grid.
+     - ``tests/offset_bench.test``; ``offset_bias_high`` and ``offset_bias_low``
+
+Review of the changed plan, second turn
+---------------------------------------
+
+After the first clocked cell measured 485 to 539 ms per clock period and C1 to C3 were found, the plan's budget, short forms, comparator ranges and extraction changed. One reviewer, given only the requirements, the changed plan and the locked limits, worked cases through the changed parts. The reviewer found the derived frequencies and conversion lengths, the gain short form, ``rc`` extraction for these cells and the choice of ``ff_3v6_m40c`` at low bias and a 20 ns gap as the worst recovery case sound. The recipe's recovery check, run at every CI corner, later found ``ss_3v0_125c`` slower (P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The sign-off runs every ``[[fault]]`` after the other checks on an equal share of the cores, one core each on a small machine, so ``half_width_input`` reran 120 offset samples of the 66-period ramp in turn (12 min at 6 s a sample).
+     - high
+     - The faults are budgeted as a serial tail, and the offset bench is a successive-approximation search of 10.4 periods a sample.
+     - ``doc/reports/simulation-cost.md``; open: CI time measured on 2 cores
+   * - P2
+     - The budget set stop times at 85 Hz/nA plus 10 % (6,379 periods a corner for INL, not 5,000), left out ``signoff/bias.toml``, and at about 4 ms per device per period a 150 ms target allows only 36 to 40 devices.
+     - medium
+     - Runs stop at the ``OUT`` edge they need, ``bias.toml`` is counted, and the binding target is 200 ms per period (about 50 devices) with a goal of 150 ms.
+     - open: ``make study-cost`` on the extracted converter
+   * - P3
+     - The eight-period 5 nA point needs about 16,000 periods (67 min at 250 ms), the 1 nA row more, and a command bench is booked as one core, so eleven processes inside it oversubscribe the machine.
+     - medium
+     - The INL command runs its points in turn on its one core with ``minutes`` from the measured cost and a margin of two. The long forms run in ``signoff/lfc_full.toml`` outside CI with ``minutes`` set the same way.
+     - open: INL bench log and characterisation report
+   * - P4
+     - With gaps of 20 and 50 ns a conversion that trips in ``PHI2`` reads 0.95 % short at 100 nA, which can move the INL from 0.63 to 1.51 % FS, while the eight-period form reads only 0.06 % short.
+     - medium
+     - Short forms measure whole output periods between ``OUT`` edges of the same sense after a lead-in. Both forms are compared at tt at every point and at the extreme corners at the four highest currents.
+     - open: INL characterisation report
+   * - P5
+     - The offset at the ends of the bias and gap ranges was not budgeted, and ``at = {ibias, gap}`` over both ends at three corners costs 480 samples.
+     - medium
+     - Own rows at the corner where each end's cause acts, and at tt: ``offset_bias_high`` at ``ss_3v0_125c`` and ``offset_bias_low`` at ``ff_3v6_m40c``. The sweep without mismatch and the recipe's recovery check later put the low end's worst case at ``ss_3v0_125c``, where the row does not run yet.
+     - ``offset_bias_high`` and ``offset_bias_low`` in ``signoff/lfc.toml``; open: ``plan:offset-low-ss``

@@ -34,15 +34,18 @@ if {[llength $pins] == 0} {
 
 # rows from the bottom; the quad rows put M1A/M1B and M2A/M2B on the diagonals, dummies at the ends
 set rows {
-    {nmos VSS {ML1 ML2 MXA MXB}}
-    {nmos VSS {MEN1 MEN2 MZS MZA MZB MZQA MZQB MO1N MO2N MODN}}
-    {pmos VDD {MB MT MRT MRA MRB MCA MCB MEP1 MEP2 MO1P MO2P MODP}}
+    {nmos VSS {MXA ML1 ML2 MXB}}
+    {nmos VSS {MEN1 MEN2 MZS MODN MZQA MZA MZB MZQB MO1N MO2N}}
+    {pmos VDD {MRT MEP2 MEP1 MODP MB MCA MRA MRB MCB MT MO1P MO2P}}
     {pmos tail {DUMMY M1A M2A DUMMY}}
     {pmos tail {DUMMY M2B M1B DUMMY}}
 }
 
-# one device of each matched pair is mirrored, so drains or shared sources meet in the middle
-set mirrored {ML1 M1A M2B MRB MCB MXB}
+# Each half of the preamplifier and latch is the mirror image of the other about the middle of
+# its group, and the devices beside a group present the same nets on either side: the output
+# inverter on qb and its dummy on qa, then the bias devices, whose gates do not switch. With
+# the enable gate beside qb the latch took 0.25 fF more from latchb on qb than on qa.
+set mirrored {M1A M2B ML2 MXB MZB MZQB MO1N MO2N MRB MCB MT MO1P MO2P}
 set placed [lsearch -all -inline -exact -not [concat {*}[lmap row $rows {lindex $row 2}]] DUMMY]
 dict for {name terminals} $nets {
     if {[llength $terminals] == 4 && $name ni $placed} {error "transistor $name of the netlist has no row"}
@@ -50,7 +53,10 @@ dict for {name terminals} $nets {
 
 # The matched nets of the preamplifier and latch run in pairs between VSS shields, on tracks and
 # spines alike. Unshielded, a 100 um spine beside latchb put 9 fF on qb and the latch always fell one way.
+# The preamplifier outputs also get a shield between them: side by side they shared 28 fF, which
+# slowed their recovery at low bias, and each saw other neighbours.
 set groups {{outp outn} {a b} {qa qb}}
+set split {{outp outn}}
 set grouped [concat {*}$groups]
 set pitch 0.6
 set gap 0.8
@@ -58,12 +64,17 @@ set quad [dict get $sizes M1A]
 
 # track order of a channel; the pairs go on the side that other stubs never cross
 proc shielded {nets groups side} {
+    global split
     set block {}
     set rest $nets
     foreach group $groups {
         lassign $group first second
         if {$first in $nets && $second in $nets} {
-            lappend block SHIELD $first $second
+            if {$group in $split} {
+                lappend block SHIELD SPACE $first SPACE SHIELD SPACE $second SPACE
+            } else {
+                lappend block SHIELD $first $second
+            }
             set rest [lsearch -all -inline -exact -not [lsearch -all -inline -exact -not $rest $first] $second]
         } elseif {$first in $nets || $second in $nets} {
             error "channel holds only one net of the pair $group"
@@ -85,7 +96,7 @@ proc channel_tracks {slots base row kind} {
         set track [expr {$base + $index * $pitch}]
         if {$net eq "SHIELD"} {
             lappend shields [list $row $kind $track]
-        } else {
+        } elseif {$net ne "SPACE"} {
             dict set heights $net $track
         }
         incr index
@@ -180,7 +191,7 @@ foreach row $rows {
 set block_top $y
 
 # spines, one a net, each pair between shields, VSS farthest east next to the MIM plane
-set spine_nets {INP IBIAS tail outp outn VDD a b SHIELD qa qb SHIELD}
+set spine_nets {INP IBIAS tail VDD SHIELD SPACE outp SPACE SHIELD SPACE outn SPACE SHIELD a b SHIELD qa qb SHIELD}
 foreach stub $stubs {
     set net [lindex $stub 2]
     if {$net ni $spine_nets && $net ne "VSS"} {lappend spine_nets $net}
@@ -195,7 +206,7 @@ foreach net $spine_nets {
     set x [expr {$spine_x0 + $index}]
     if {$net eq "SHIELD"} {
         lappend shield_spines $x
-    } else {
+    } elseif {$net ne "SPACE"} {
         dict set spine_x $net $x
     }
     incr index
@@ -222,7 +233,8 @@ proc spine_reach {net y} {
     if {![dict exists $spine_low $net] || $y < [dict get $spine_low $net]} {dict set spine_low $net $y}
     if {![dict exists $spine_high $net] || $y > [dict get $spine_high $net]} {dict set spine_high $net $y}
 }
-# the two tracks of a pair start together, and the shields at the first of all pairs
+# the two tracks of a pair start together and end together at the farther spine, and the
+# shields start at the first of all pairs
 dict for {key xs} $reach {
     lassign [split $key ,] row kind net
     foreach group $groups {
@@ -241,7 +253,11 @@ dict for {key xs} $reach {
     }
     set west [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
     set east [dict get $spine_x $net]
-    rect metal3 $west [expr {$track - 0.15}] [expr {$east + 0.15}] [expr {$track + 0.15}]
+    set end $east
+    if {[dict exists $group_of $net]} {
+        set end [tcl::mathfunc::max {*}[lmap member [dict get $group_of $net] {dict get $spine_x $member}]]
+    }
+    rect metal3 $west [expr {$track - 0.15}] [expr {$end + 0.15}] [expr {$track + 0.15}]
     rect via3 [expr {$east - 0.1}] [expr {$track - 0.1}] [expr {$east + 0.1}] [expr {$track + 0.1}]
     spine_reach $net $track
 }
@@ -262,15 +278,21 @@ dict for {key xs} $reach {
     if {$net eq "VSS"} {lappend vss_tracks [dict get $tracks $row $kind $net]}
 }
 
-# MIM columns: column A holds the two floating units on top, every other unit has its bottom on VSS.
-# The units of matched nets sit side by side in column B, so their straps have equal length.
-set column_a {CNOR CLB CTB CDA CAB CQQ}
-set column_b {CA CB CQA CQB CS CTR}
-if {[lsort [concat $column_a $column_b]] ne [lsort [lsearch -all -inline -glob [dict keys $nets] C*]]} {
-    error "the MIM columns do not hold exactly the MIMs of the netlist"
+# MIM columns on a half-pitch grid of slots, column A on even slots and column B on odd ones.
+# Column B's straps pass between column A's units. The matched units sit in column B as
+# qa a b qb with the mirrored pair da, tb and the common latchb between their straps, and the
+# slots beside that group stay empty, so a and b (and qa and qb) see the same neighbours.
+# An unbalanced arrangement put 1 fF more of s and nor1 on a than on b and shifted the
+# extracted offset by up to 6.5 mV. The floating units sit on top, clear of every strap.
+set slots {
+    CQA {b 1}  CA {b 3}  CB {b 5}  CQB {b 7}  CS {b 11}
+    CDA {a 2}  CLB {a 4}  CTB {a 6}  CNOR {a 10}  CTR {a 12}  CAB {a 14}  CQQ {a 18}
+}
+if {[lsort [dict keys $slots]] ne [lsort [lsearch -all -inline -glob [dict keys $nets] C*]]} {
+    error "the MIM slots do not hold exactly the MIMs of the netlist"
 }
 set side [dict get $sizes CNOR w]
-foreach name [concat $column_a $column_b] {
+dict for {name slot} $slots {
     if {[dict get $sizes $name w] != $side || [dict get $sizes $name l] != $side} {
         error "MIM $name is not a $side um square like the others"
     }
@@ -286,13 +308,22 @@ set tm1 1.64
 set cap_pitch [expr {ceil(20.0 * ($top_plate + 1.5 * $tm1)) / 10.0}]
 set col_a [expr {[dict get $spine_x VSS] + $plate + 5.9}]
 set col_b [expr {$col_a + 2.0 * $plate + 1.0}]
-set cap_y0 $plate
 set straps {}
-set index 0
-foreach name $column_a {
-    set cy [expr {$cap_y0 + $index * $cap_pitch}]
-    place sg13g2::cap_cmim $name $col_a $cy [list w $side l $side]
+set col_b_top 0.0
+foreach name [lsort -command {apply {{x y} {
+    upvar 1 slots slots
+    expr {[lindex [dict get $slots $x] 1] - [lindex [dict get $slots $y] 1]}
+}}} [dict keys $slots]] {
+    lassign [dict get $slots $name] column slot
+    set cy [expr {$plate + ($slot - 1) * $cap_pitch / 2.0}]
     lassign [dict get $nets $name] top bottom
+    if {$column eq "b"} {
+        place sg13g2::cap_cmim $name $col_b $cy [list w $side l $side]
+        lappend straps [list $top [expr {$col_b - $top_plate}] $cy]
+        set col_b_top [expr {max($col_b_top, $cy + $plate)}]
+        continue
+    }
+    place sg13g2::cap_cmim $name $col_a $cy [list w $side l $side]
     if {$bottom eq "VSS"} {
         lappend straps [list $top [expr {$col_a - $top_plate}] $cy]
     } else {
@@ -306,16 +337,8 @@ foreach name $column_a {
         lappend straps [list $bottom $landing $bottom_y]
         if {![info exists float_bottom]} {set float_bottom [expr {$cy - $plate}]}
     }
-    incr index
 }
-set index 0
-foreach name $column_b {
-    set cy [expr {$cap_y0 + ($index + 0.5) * $cap_pitch}]
-    place sg13g2::cap_cmim $name $col_b $cy [list w $side l $side]
-    lappend straps [list [lindex [dict get $nets $name] 0] [expr {$col_b - $top_plate}] $cy]
-    set col_b_top [expr {$cy + $plate}]
-    incr index
-}
+set col_a_top [expr {$plate + ([tcl::mathfunc::max {*}[lmap {name slot} $slots {lindex $slot 1}]] - 1) * $cap_pitch / 2.0 + $plate}]
 
 # TopMetal1 straps west to the spines, down through Metal5 to Metal4
 foreach strap $straps {
@@ -329,7 +352,7 @@ foreach strap $straps {
 }
 
 # VSS plane on Metal5 under the VSS units, kept clear of the floating units
-set plane_top [expr {$float_bottom - 1.2}]
+set plane_top [expr {$float_bottom - 3.0}]
 rect metal5 [expr {$vss - 0.4}] 0 [expr {$col_b + $plate}] $plane_top
 rect metal5 [expr {$col_b - $plate}] 0 [expr {$col_b + $plate}] $col_b_top
 for {set yv 1.0} {$yv < $plane_top - 0.5} {set yv [expr {$yv + 2.0}]} {
@@ -337,8 +360,35 @@ for {set yv 1.0} {$yv < $plane_top - 0.5} {set yv [expr {$yv + 2.0}]} {
     spine_reach VSS $yv
 }
 
-# Metal4 spines and the ports at their north ends
-set top [expr {max($block_top, $col_b_top) + 1.0}]
+# Metal4 spines and the ports at their north ends; the spines of a pair run the same length
+set top [expr {max($block_top, $col_a_top) + 1.0}]
+set group_spines [lmap net $grouped {dict get $spine_x $net}]
+set strap_low [tcl::mathfunc::min {*}[lmap strap $straps {if {[lindex $strap 0] in $grouped} {lindex $strap 2} else continue}]]
+set strap_high [tcl::mathfunc::max {*}[lmap strap $straps {if {[lindex $strap 0] in $grouped} {lindex $strap 2} else continue}]]
+# The straps of the pairs cross every spine east of them. Those spines reach over all
+# such straps, so that both nets of a pair cross the same ones.
+dict for {net x} $spine_x {
+    if {$net ni $grouped && $x > [tcl::mathfunc::max {*}$group_spines]} {
+        spine_reach $net $strap_low
+        spine_reach $net $strap_high
+    }
+}
+foreach group $groups {
+    set low [tcl::mathfunc::min {*}[lmap net $group {dict get $spine_low $net}]]
+    set high [tcl::mathfunc::max {*}[lmap net $group {dict get $spine_high $net}]]
+    foreach net $group {
+        dict set spine_low $net $low
+        dict set spine_high $net $high
+    }
+}
+
+# The bottom plate of a floating MIM has more capacitance to VSS than its top plate: in the
+# extracted cell b had 0.56 fF more than a, and qb 0.32 fF more than qa, which moved the
+# offset by -1.5 mV. The spines of the top plates run on by the length that evens this out
+# in the extracted cell, at about 0.12 fF per um beside their shields.
+dict for {net length} {a 4.6 qa 2.3} {
+    dict set spine_high $net [expr {[dict get $spine_high $net] + $length}]
+}
 dict for {net x} $spine_x {
     set low [dict get $spine_low $net]
     set high [dict get $spine_high $net]

@@ -110,38 +110,65 @@ foreach corner $ci_corners {
 #
 #   sigma^2 = sigma_pair^2 + (sigma_load^2 + sigma_latch^2) / G^2
 #   sigma_latch^2 = sigma_input^2 + sigma_cross_p^2 + sigma_cross_n^2
-#   sigma of a pair = sqrt(2) A / sqrt(W L)
+#   sigma of a pair^2 = (sqrt(2) A / sqrt(W L))^2 + (sigma_beta / (gm/ID))^2
 #
-# The cross-coupled pairs count fully at the latch input, which is pessimistic
-# by roughly the ratio of their gm to the input pair's.
+# with A the matching constant that lofty-pulse matching measured at each corner,
+# and sigma_beta the pair's current-factor mismatch from the kit's mobility, width
+# and length constants. The latch devices run at 1 to 2 V of overdrive, where the
+# current-factor term is as large as the VT term, so each pair's gm/ID is taken at
+# its own operating point: the cross-coupled pairs at VDD/2, the latch inputs with
+# their sources at VDD. The cross-coupled pairs count fully at the latch input,
+# which is pessimistic by roughly the ratio of their gm to the input pair's.
 #
-# with A the matching constant that lofty-pulse matching measured at each corner.
-set i_bias 1e-6
-set i_side 1e-6
-set l_pair 1.25
-set w_load 0.5
-set l_load 10.0
-set w_latch 4.0
+# IBIAS comes from lfc_bias, which may deliver anywhere from 0.5 to 2.5 uA, and the
+# tail carries four times IBIAS. The high end at ss and 125 C sets the loads: their
+# gate voltage must stay a margin below VTHRESH + |VTp|, or the pair leaves
+# saturation and G collapses. The low end at ff and -40 C sets the recovery: the
+# latch reset kicks both outputs at the start of each gap, and the outputs must
+# settle to 5 % (three time constants) within the shortest gap of 20 ns.
+set bias_nominal 1e-6
+set tail_ratio 4
+set l_pair 0.6
+set l_load 5.0
+set w_latch 2.0
 set l_latch 1.0
-set w_cross 2.0
-set l_cross 1.0
-set three_sigma_target 12.0
+set w_cross 6.0
+set l_cross 3.0
+set three_sigma_target 14.0
+set pair_share 0.55
+set headroom_margin 0.15
+
+# Wiring on each preamplifier output, for the differential mode: its capacitance to
+# other nets plus twice the coupling between outp and outn in the extracted cell
+# (34.3 fF and 1.9 fF on outp). Most of it is the VSS shields beside its tracks, which
+# the layout keeps one track pitch away for that reason.
+set c_wire_out 38e-15
 
 proc sigma_pair {constant w l} {
     expr {sqrt(2.0) * $constant / sqrt($w * $l)}
 }
 
-# Pair area for the target with the worst PMOS constant and G of about 2.5
-set constants_p {}
-foreach corner $ci_corners {
-    dict set constants_p $corner [matching sg13_hv_pmos [table_corner $corner]]
+# Relative current-factor mismatch between two sides of UNITS parallel devices each
+proc sigma_beta {kit w l {units 1}} {
+    set side [expr {(pow([dict get $kit factuo], 2) / ($w * $l) + pow([dict get $kit dw] / $w, 2)
+            + pow([dict get $kit dl] / $l, 2)) / $units}]
+    expr {sqrt(2.0 * $side)}
 }
-lassign [worst $constants_p max] corner_p a_pmos
-set sigma_allowed [expr {$three_sigma_target / 3.0}]
-set w_side [expr {ceil(2.0 * pow($a_pmos / ($sigma_allowed * 0.9), 2) / $l_pair * 2.0) / 2.0}]
-set w_unit [expr {$w_side / 2.0}]
-note [format "comparator: A %.2f mV um (PMOS, %s), input pair %.1f/%.2f um a side in two units" \
-        $a_pmos $corner_p $w_side $l_pair]
+
+# Input-referred mismatch of a pair in mV, its VT part and its current-factor part at GM_ID
+proc sigma_total {constant kit w l gm_id {units 1}} {
+    set vt [sigma_pair $constant [expr {$w * $units}] $l]
+    set beta [expr {[sigma_beta $kit $w $l $units] / $gm_id * 1e3}]
+    expr {sqrt($vt * $vt + $beta * $beta)}
+}
+
+# A number as the configuration writes it, such as 2.5u or 50n
+proc spice_number {text} {
+    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([munpf]?)$} $text -> mantissa prefix]} {
+        error "'$text' is not a number"
+    }
+    expr {$mantissa * [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} $prefix]}
+}
 
 # VGS of a device that carries CURRENT at the given bias, by bisection on the tables
 proc vgs_for {device corner l vds vsb w current} {
@@ -151,47 +178,159 @@ proc vgs_for {device corner l vds vsb w current} {
     solve vgs_$device $equation 0.05 2.5 -tolerance 1e-5
 }
 
+# VGS of a diode-connected NMOS, whose VDS follows its VGS
+proc diode_vgs {corner l w current} {
+    set equation [list apply [list {corner l w current vgs} {
+        expr {[dict get [by_vgs sg13_hv_nmos $corner $l $vgs 0 $vgs] id_w] * $w - $current}
+    } [namespace current]] $corner $l $w $current]
+    solve diode_vgs $equation 0.2 2.5 -tolerance 1e-5
+}
+
+# Operating point of the preamplifier with INP = INN = VTHRESH: the pair's drains sit
+# at the loads' VGS, so its VSD is looked up again once that is known
+proc preamp {corner l_pair w_side l_load w_load current vthresh} {
+    set v_out [diode_vgs $corner $l_load $w_load $current]
+    set load [by_vgs sg13_hv_nmos $corner $l_load $v_out 0 $v_out]
+    set vsd 0.5
+    foreach pass {1 2} {
+        set vsg [vgs_for sg13_hv_pmos $corner $l_pair $vsd 0 $w_side $current]
+        set vsd [expr {max(0.05, $vthresh + $vsg - $v_out)}]
+    }
+    set pair [by_vgs sg13_hv_pmos $corner $l_pair $vsd 0 $vsg]
+    dict create v_out $v_out tail [expr {$vthresh + $vsg}] vsd $vsd vtp [dict get $pair vth] \
+            gain [expr {[dict get $pair gm_id] / [dict get $load gm_id]}] \
+            gm_id_pair [dict get $pair gm_id] gm_id_load [dict get $load gm_id] \
+            gm_load [expr {[dict get $load gm_id] * $current}] cgg_load [expr {[dict get $load cgg_w] * $w_load}]
+}
+
+# Pair area for the pair's share of the target at the worst PMOS constant, two units a side
+set constants_p {}
+foreach corner $ci_corners {
+    dict set constants_p $corner [matching sg13_hv_pmos [table_corner $corner]]
+}
+lassign [worst $constants_p max] corner_p a_pmos
+set sigma_pair_max [expr {$pair_share * $three_sigma_target / 3.0}]
+set w_side [expr {ceil(2.0 * pow($a_pmos / $sigma_pair_max, 2) / $l_pair)}]
+set w_unit [expr {$w_side / 2.0}]
+note [format "comparator: A %.2f mV um (PMOS, %s), input pair %.1f/%.2f um a side in two units" \
+        $a_pmos $corner_p $w_side $l_pair]
+
+# Load width from the headroom at the high end of IBIAS
+set bias_high [spice_number [dict get $spec rows offset_bias_high at ibias]]
+set bias_low [spice_number [dict get $spec rows offset_bias_low at ibias]]
+set gap_short [spice_number [dict get $spec rows offset_bias_low at gap]]
+set hot [table_corner ss_3v0_125c]
+set i_high [expr {$tail_ratio * $bias_high / 2.0}]
+set vsg_hot [vgs_for sg13_hv_pmos $hot $l_pair 0.5 0 $w_side $i_high]
+set vtp_hot [dict get [by_vgs sg13_hv_pmos $hot $l_pair 0.5 0 $vsg_hot] vth]
+set v_load_max [expr {$vthresh + $vtp_hot - $headroom_margin}]
+set id_w_max [dict get [by_vgs sg13_hv_nmos $hot $l_load $v_load_max 0 $v_load_max] id_w]
+set w_load [expr {ceil($i_high / $id_w_max * 20.0) / 20.0}]
+set point [preamp $hot $l_pair $w_side $l_load $w_load $i_high $vthresh]
+note [format "comparator at ss_3v0_125c, IBIAS %.1f uA: loads %.2f/%.1f um at %.2f V against %.2f V (|VTp| %.2f V), pair VSD %.2f V, G %.2f" \
+        [expr {$bias_high * 1e6}] $w_load $l_load [dict get $point v_out] $v_load_max $vtp_hot \
+        [dict get $point vsd] [dict get $point gain]]
+if {[dict get $point v_out] > $v_load_max} {
+    unmet offset_bias_high [format "loads at %.2f V leave the pair %.2f V of VSD at ss_3v0_125c" \
+            [dict get $point v_out] [dict get $point vsd]]
+}
+
+# Recovery of the outputs at the low end of IBIAS, at every CI corner. The latch
+# inputs count as on, as in a phase, which is more than they hold while the gap
+# resets them.
+set i_low [expr {$tail_ratio * $bias_low / 2.0}]
+set recovery {}
 foreach corner $ci_corners {
     set table [table_corner $corner]
-    set vgs_n [vgs_for sg13_hv_nmos $table $l_load 1.0 0 $w_load $i_side]
-    set load [by_vgs sg13_hv_nmos $table $l_load 1.0 0 $vgs_n]
-    set vgs_p [vgs_for sg13_hv_pmos $table $l_pair 1.0 0 $w_side $i_side]
-    set pair [by_vgs sg13_hv_pmos $table $l_pair 1.0 0 $vgs_p]
-    set gain [expr {[dict get $pair gm_id] / [dict get $load gm_id]}]
-    set a_p [matching sg13_hv_pmos $table]
-    set a_n [matching sg13_hv_nmos $table]
-    set latch [expr {pow([sigma_pair $a_p $w_latch $l_latch], 2) + pow([sigma_pair $a_p $w_cross $l_cross], 2)
-            + pow([sigma_pair $a_n $w_cross $l_cross], 2)}]
-    set sigma [expr {sqrt(pow([sigma_pair $a_p $w_side $l_pair], 2)
-            + (pow([sigma_pair $a_n $w_load $l_load], 2) + $latch) / pow($gain, 2))}]
-    dict set gains $corner $gain
-    set tail [expr {$vthresh + $vgs_p}]
-    note [format "comparator at %s: G %.2f, tail %.2f V, outputs %.2f V, sigma %.2f mV" \
-            $corner $gain $tail $vgs_n $sigma]
-    set point "$corner, 3sigma of [dict get $spec rows offset samples] samples"
-    predict offset $point [expr {-3.0 * $sigma}] mV {0.66 1.3}
-    predict offset $point [expr {3.0 * $sigma}] mV {0.66 1.3}
-    if {3.0 * $sigma > [dict get $spec rows offset max]} {
-        unmet offset [format "3 sigma of %.1f mV at %s" [expr {3.0 * $sigma}] $corner]
+    set vdd [dict get $spec corners $corner vdd]
+    set point [preamp $table $l_pair $w_side $l_load $w_load $i_low $vthresh]
+    set latch_on [by_vgs sg13_hv_pmos $table $l_latch 1.0 0 [expr {$vdd - [dict get $point v_out]}]]
+    set c_out [expr {[dict get $point cgg_load] + [dict get $latch_on cgg_w] * $w_latch + $c_wire_out}]
+    set tau_out [expr {$c_out / [dict get $point gm_load]}]
+    dict set recovery $corner $tau_out
+    note [format "comparator at %s, IBIAS %.1f uA: %.0f fF on each output, gm %.2f uS, tau %.2f ns, 3 tau against a %.0f ns gap" \
+            $corner [expr {$bias_low * 1e6}] [expr {$c_out * 1e15}] [expr {[dict get $point gm_load] * 1e6}] \
+            [expr {$tau_out * 1e9}] [expr {$gap_short * 1e9}]]
+}
+lassign [worst $recovery max] corner tau_out
+if {3.0 * $tau_out > $gap_short} {
+    unmet recovery [format "3 tau of the preamplifier outputs is %.1f ns at %s, IBIAS %.1f uA, against a %.0f ns gap" \
+            [expr {3.0 * $tau_out * 1e9}] $corner [expr {$bias_low * 1e6}] [expr {$gap_short * 1e9}]]
+}
+
+# Offset at each point that signoff measures: the offset row at the nominal bias,
+# and the own rows at the ends of the bias and gap ranges
+# The offset bench keeps the highest point of its 0.5 mV grid that trips, so it reads
+# a quarter step low on average
+set search_bias -0.25
+set over_target {}
+set kit_p [kit_mismatch sg13_hv_pmos]
+set kit_n [kit_mismatch sg13_hv_nmos]
+foreach row {offset offset_bias_high offset_bias_low} {
+    set entry [dict get $spec rows $row]
+    set bias $bias_nominal
+    set conditions ""
+    if {[dict exists $entry at]} {
+        set bias [spice_number [dict get $entry at ibias]]
+        set conditions " [join [lmap key [lsort [dict keys [dict get $entry at]]] {
+            string cat $key = [dict get $entry at $key]
+        }]]"
     }
+    foreach corner [dict get $entry corners] {
+        set table [table_corner $corner]
+        set point [preamp $table $l_pair $w_side $l_load $w_load [expr {$tail_ratio * $bias / 2.0}] $vthresh]
+        set gain [dict get $point gain]
+        set a_p [matching sg13_hv_pmos $table]
+        set a_n [matching sg13_hv_nmos $table]
+        set vdd [dict get $spec corners $corner vdd]
+        set v_out [dict get $point v_out]
+        set cross_p [by_vgs sg13_hv_pmos $table $l_cross [expr {$vdd / 2.0}] 0 [expr {$vdd / 2.0}]]
+        set cross_n [by_vgs sg13_hv_nmos $table $l_cross [expr {$vdd / 2.0}] 0 [expr {$vdd / 2.0}]]
+        set input_on [by_vgs sg13_hv_pmos $table $l_latch 1.0 0 [expr {$vdd - $v_out}]]
+        set latch [expr {pow([sigma_total $a_p $kit_p $w_latch $l_latch [dict get $input_on gm_id]], 2)
+                + pow([sigma_total $a_p $kit_p $w_cross $l_cross [dict get $cross_p gm_id]], 2)
+                + pow([sigma_total $a_n $kit_n $w_cross $l_cross [dict get $cross_n gm_id]], 2)}]
+        set load [sigma_total $a_n $kit_n $w_load $l_load [dict get $point gm_id_load]]
+        set sigma [expr {sqrt(pow([sigma_total $a_p $kit_p $w_unit $l_pair [dict get $point gm_id_pair] 2], 2)
+                + ($load * $load + $latch) / pow($gain, 2))}]
+        if {$row eq "offset"} {dict set gains $corner $gain}
+        note [format "comparator at %s%s: G %.2f, tail %.2f V, outputs %.2f V, sigma %.2f mV" \
+                $corner $conditions $gain [dict get $point tail] [dict get $point v_out] $sigma]
+        set label "$corner$conditions, 3sigma of [dict get $entry samples] samples"
+        predict $row $label [expr {$search_bias - 3.0 * $sigma}] mV {0.66 1.3}
+        predict $row $label [expr {$search_bias + 3.0 * $sigma}] mV {0.66 1.3}
+        if {3.0 * $sigma > [dict get $entry max]} {
+            unmet $row [format "3 sigma of %.1f mV at %s%s" [expr {3.0 * $sigma}] $corner $conditions]
+        }
+        if {3.0 * $sigma > $three_sigma_target} {
+            lappend over_target [format "%.1f mV at %s%s" [expr {3.0 * $sigma}] $corner $conditions]
+        }
+    }
+}
+
+if {[llength $over_target]} {
+    unmet offset_target "3 sigma above the $three_sigma_target mV target: [join $over_target {, }]"
 }
 
 # Latch regeneration at the slow corner
 #
 # At the metastable point both latch outputs sit at VDD/2, and the NMOS cross pair
 # alone is counted. The capacitance to resolve is one output's MIM, twice the MIM
-# across the outputs, and the wiring (the extracted cell has about 48 fF to other
-# nets and 27 fF between qa and qb on each output). The latch starts from the
-# preamplifier's output for a 0.5 mV input, one step of the offset ramp, and must
-# reach VDD/2 within a tenth of the 450 ns phase, so that RST keeps most of its phase:
+# across the outputs, the wiring (the extracted cell has about 48 fF to other nets
+# and 27 fF between qa and qb on each output) and the gates of the cross pair that
+# the output drives. The latch starts from the preamplifier's output for a 0.5 mV
+# input, one step of the offset search, and must reach VDD/2 within a tenth of the
+# 450 ns phase, so that RST keeps most of its phase:
 #
-#   t = (C_q + 2 C_qq + C_wire + 2 C_cross) / gm_x * ln((VDD / 2) / (G v_in))
+#   t = (C_q + 2 C_qq + C_wire + C_gates) / gm_x * ln((VDD / 2) / (G v_in))
 set phase 450e-9
 set v_step 0.5e-3
 set c_unit [expr {1.5e-15 * 64.0 + 0.04e-15 * 32.0}]
-set c_latch [expr {3.0 * $c_unit + 48e-15 + 2.0 * 27e-15}]
 set vdd_slow 3.0
 set cross [by_vgs sg13_hv_nmos [table_corner ss_3v0_125c] $l_cross [expr {$vdd_slow / 2.0}] 0 [expr {$vdd_slow / 2.0}]]
+set cross_p [by_vgs sg13_hv_pmos [table_corner ss_3v0_125c] $l_cross [expr {$vdd_slow / 2.0}] 0 [expr {$vdd_slow / 2.0}]]
+set c_gates [expr {([dict get $cross cgg_w] + [dict get $cross_p cgg_w]) * $w_cross}]
+set c_latch [expr {3.0 * $c_unit + 48e-15 + 2.0 * 27e-15 + $c_gates}]
 set gm_cross [expr {[dict get $cross gm_id] * [dict get $cross id_w] * $w_cross}]
 set start [expr {[dict get $gains ss_3v0_125c] * $v_step}]
 set t_regen [regeneration $c_latch $gm_cross $start [expr {$vdd_slow / 2.0}]]
@@ -205,7 +344,7 @@ if {$t_regen > 0.1 * $phase} {
 set pmos_logic {l 0.4 ng 1}
 set nmos_logic {l 0.45 ng 1}
 device lfc_comparator MB sg13_hv_pmos {w 2 l 2 ng 1}
-device lfc_comparator MT sg13_hv_pmos {w 4 l 2 ng 1}
+device lfc_comparator MT sg13_hv_pmos [list w [expr {2 * $tail_ratio}] l 2 ng 1]
 foreach unit {M1A M1B M2A M2B} {
     device lfc_comparator $unit sg13_hv_pmos [list w $w_unit l $l_pair ng 1]
 }

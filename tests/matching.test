@@ -44,6 +44,24 @@ test matching-6 {a missing kit is one error line and writes no table} -body {
     list $result [file exists $scratch/matching.tsv]
 } -result {{1 {lofty-pulse matching: error: PDK_ROOT does not name a folder with ihp-sg13g2}} 0}
 
+test matching-8 {no decks is refused} -body {
+    run -decks 0 -out $scratch
+} -result {1 {lofty-pulse matching: error: -decks must be a positive whole number}}
+
+test matching-9 {decks that are no whole number are refused} -body {
+    run -decks 2.5 -out $scratch
+} -result {1 {lofty-pulse matching: error: -decks must be a positive whole number}}
+
+test matching-10 {decks pool by their variances, in either order} -body {
+    list [format %.6f [::lofty::matching::pool {3.0 4.0}]] [format %.6f [::lofty::matching::pool {4.0 3.0}]] \
+            [::lofty::matching::pool {2.0}]
+} -result {3.535534 3.535534 2.0}
+
+test matching-11 {an empty or garbled deck figure is refused} -body {
+    list [catch {::lofty::matching::pool {}} one] $one [catch {::lofty::matching::pool {3.0 abc}} two] $two \
+            [catch {::lofty::matching::pool {3.0 0}} three] $three
+} -result {1 {matching: no deck to pool} 1 {matching: 'abc' is no standard deviation} 1 {matching: '0' is no standard deviation}}
+
 # The constant against a hand calculation from the pair figures it printed
 test matching-7 {the built table gives the PMOS constant as sigma / sqrt 2 x sqrt(W L)} -body {
     if {![file exists build/tables/matching.tsv]} {error "build/tables/matching.tsv is missing: run lofty-pulse matching"}

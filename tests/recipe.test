@@ -113,7 +113,7 @@ test recipe-eval-3 {a missing recipe is an error} -body {
 # The command line, on copies so that nothing committed is touched
 proc size_run {recipe args} {
     file mkdir $::scratch/recipes $::scratch/out
-    foreach name {small unmet garbled} {file copy -force $::cases/$name.tcl $::scratch/recipes/$name.tcl}
+    foreach name {small unmet garbled own} {file copy -force $::cases/$name.tcl $::scratch/recipes/$name.tcl}
     file copy -force spec/lfc.tcl $::scratch/small.spec.tcl
     set status [catch {exec tclsh bin/lofty-pulse size $recipe -recipes $::scratch/recipes \
             -spec $::scratch/specs -out $::scratch/out {*}$args 2>@1} output]
@@ -121,16 +121,19 @@ proc size_run {recipe args} {
     list $status $output
 }
 file mkdir $scratch/specs
-foreach name {small unmet garbled} {file copy -force spec/lfc.tcl $scratch/specs/$name.tcl}
+foreach name {small unmet garbled own} {file copy -force spec/lfc.tcl $scratch/specs/$name.tcl}
+
+# The test recipes have no signoff configuration of their own
+set config $cases/config.toml
 
 test recipe-cli-1 {an unmet row is printed and the run ends non-zero} -body {
-    lassign [size_run unmet] status output
+    lassign [size_run unmet -config $config] status output
     list $status [string match "*unmet leakage: switch leaks too much*" $output] \
             [file exists $scratch/out/unmet.sizes.tcl]
 } -result {1 1 1}
 
 test recipe-cli-2 {a clean run writes sizes that load and predictions with a header} -body {
-    lassign [size_run small] status output
+    lassign [size_run small -config $config] status output
     set sizes [::lofty::sizes::load $scratch/out/small.sizes.tcl]
     set handle [open $scratch/out/small.predicted.tsv]
     set lines [split [string trim [read $handle]] \n]
@@ -142,7 +145,7 @@ test recipe-cli-3 {a garbled recipe writes nothing and leaves older files} -body
     set handle [open $scratch/out/garbled.sizes.tcl w]
     puts $handle "set sizes {kept {}}"
     close $handle
-    lassign [size_run garbled] status output
+    lassign [size_run garbled -config $config] status output
     set handle [open $scratch/out/garbled.sizes.tcl]
     set kept [string trim [read $handle]]
     close $handle
@@ -150,12 +153,12 @@ test recipe-cli-3 {a garbled recipe writes nothing and leaves older files} -body
 } -result {1 1 {set sizes {kept {}}} 0}
 
 test recipe-cli-4 {a missing spec dict is one error line} -body {
-    lassign [size_run nospec] status output
+    lassign [size_run nospec -config $config] status output
     list $status [llength [split [string trim $output] \n]]
 } -result {1 1}
 
 test recipe-cli-5 {an unknown option is an error} -body {
-    lassign [size_run small -colour red] status output
+    lassign [size_run small -config $config -colour red] status output
     list $status $output
 } -result {1 {lofty-pulse size: error: unknown option -colour}}
 
@@ -164,5 +167,108 @@ test recipe-cli-6 {the lfc recipe without tables is one error line naming the ta
     list $status [regexp -line {^lofty-pulse size: error: .*table .*tt_27.tsv: not readable} $output] \
             [file exists $scratch/lfc/lfc.sizes.tcl]
 } -result {1 1 0}
+
+# Signoff configuration
+
+test recipe-config-1 {a missing configuration is one error line and writes nothing} -body {
+    file delete -force $scratch/out/small.sizes.tcl
+    lassign [size_run small -config $cases/none.toml] status output
+    list $status $output [file exists $scratch/out/small.sizes.tcl]
+} -result [list 1 "lofty-pulse size: error: configuration $cases/none.toml: no such readable file" 0]
+
+test recipe-config-2 {without -config the configuration is signoff/RECIPE.toml} -body {
+    size_run small
+} -result {1 {lofty-pulse size: error: configuration signoff/small.toml: no such readable file}}
+
+test recipe-config-3 {a garbled configuration is one error line and writes nothing} -body {
+    file delete -force $scratch/out/small.sizes.tcl
+    lassign [size_run small -config $cases/config_garbled.toml] status output
+    list $status [string match "lofty-pulse size: error: configuration $cases/config_garbled.toml: *" $output] \
+            [llength [split $output \n]] [file exists $scratch/out/small.sizes.tcl]
+} -result {1 1 1 0}
+
+test recipe-config-4 {the recipe predicts the configuration's own row at the row's bias} -body {
+    lassign [size_run own -config $cases/config_own.toml] status output
+    set handle [open $scratch/out/own.predicted.tsv]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    list $status [lindex $lines 2] [regexp {not predicted yet: [^\n]*offset_fast} $output]
+} -result [list 0 "offset_fast\ttt ibias=2.5u\t3\tmV\t0.75\t1.45" 0]
+
+test recipe-config-5 {without the own row the same recipe cannot read it} -body {
+    size_run own -config $config
+} -result [list 1 "size own:\nlofty-pulse size: error: recipe $scratch/recipes/own.tcl: key \"offset_fast\" not known in dictionary"]
+
+test recipe-config-6 {an own row named like a row of the specification is refused} -body {
+    set handle [open $scratch/clash.toml w]
+    puts $handle "\[\[spec\]\]\nname = \"leakage\"\nmax = 1\n"
+    close $handle
+    size_run small -config $scratch/clash.toml
+} -result [list 1 "lofty-pulse size: error: configuration $scratch/clash.toml: row leakage is also a row of the specification"]
+
+test recipe-config-7 {an own row that the recipe leaves alone is listed as not predicted yet} -body {
+    lassign [size_run small -config $cases/config_own.toml] status output
+    list $status [regexp -line {^  not predicted yet: .*, offset_fast$} $output]
+} -result {0 1}
+
+# Mismatch constants of the kit
+
+test recipe-kit-1 {the kit's hv PMOS constants are read in volts, fractions and microns} -body {
+    ::lofty::recipe::kit_mismatch sg13_hv_pmos
+} -result {delvto 0.0045 factuo 0.004 dw 0.003 dl 0.003}
+
+test recipe-kit-2 {the NMOS constants differ from the PMOS ones} -body {
+    dict get [::lofty::recipe::kit_mismatch sg13_hv_nmos] delvto
+} -result 0.007
+
+test recipe-kit-3 {a device without constants is refused} -body {
+    ::lofty::recipe::kit_mismatch sg13_lv_nmos
+} -returnCodes error -result {kit mismatch: no constants for 'sg13_lv_nmos'}
+
+test recipe-kit-4 {a missing constant is refused} -body {
+    ::lofty::recipe::kit_mismatch sg13_hv_pmos $cases/kit_missing.lib
+} -returnCodes error -result "kit mismatch $cases/kit_missing.lib: sg13g2_hv_pmos_factuo_mm is not given exactly once"
+
+test recipe-kit-5 {a constant given twice is refused} -body {
+    ::lofty::recipe::kit_mismatch sg13_hv_pmos $cases/kit_twice.lib
+} -returnCodes error -result "kit mismatch $cases/kit_twice.lib: sg13g2_hv_pmos_factuo_mm is not given exactly once"
+
+test recipe-kit-6 {a constant that is no number is refused} -body {
+    ::lofty::recipe::kit_mismatch sg13_hv_pmos $cases/kit_garbled.lib
+} -returnCodes error -result "kit mismatch $cases/kit_garbled.lib: sg13g2_hv_pmos_dw_mm is '3e-9x'"
+
+test recipe-kit-7 {a missing model file is refused} -body {
+    ::lofty::recipe::kit_mismatch sg13_hv_pmos $cases/none.lib
+} -returnCodes error -result "kit mismatch $cases/none.lib: not readable"
+
+# Checks listed in signoff/pending
+
+test recipe-pending-1 {an unmet check listed with its reason passes and says so} -body {
+    lassign [size_run unmet -config $config -pending $cases/pending_listed] status output
+    list $status [string match "*unmet leakage (listed in $cases/pending_listed): switch leaks too much*" $output]
+} -result {0 1}
+
+test recipe-pending-2 {a listed check that is met fails} -body {
+    lassign [size_run small -config $config -pending $cases/pending_stale] status output
+    list $status [string match "*listed recipe:small:leakage is met*" $output]
+} -result {1 1}
+
+test recipe-pending-3 {a listing for another recipe does not cover the check} -body {
+    lassign [size_run unmet -config $config -pending $cases/pending_other] status output
+    list $status [regexp -line {^  unmet leakage: switch leaks too much$} $output]
+} -result {1 1}
+
+test recipe-pending-4 {a missing pending file is an error} -body {
+    lassign [size_run unmet -config $config -pending $cases/none_pending] status output
+    list $status [lindex [split $output \n] end]
+} -result [list 1 "lofty-pulse size: error: pending $cases/none_pending: no such readable file"]
+
+test recipe-pending-5 {a recipe row without its reason is refused with its line} -body {
+    lindex [size_run unmet -config $config -pending $cases/pending_garbled] 1
+} -match glob -result "*error: pending $cases/pending_garbled line 2: a recipe row is recipe:RECIPE:CHECK and its reason"
+
+test recipe-pending-6 {a check listed twice is refused} -body {
+    lindex [size_run unmet -config $config -pending $cases/pending_twice] 1
+} -match glob -result "*error: pending $cases/pending_twice line 3: recipe:unmet:leakage is listed twice"
 
 cleanupTests

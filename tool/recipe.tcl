@@ -68,6 +68,31 @@ proc ::lofty::recipe::matching {device corner} {
     error "matching table $path: no $device at $corner"
 }
 
+# Mismatch constants of an hv DEVICE in the kit's ngspice models: the VT constant
+# (V um), the mobility factor's (fraction um), and the absolute width and length
+# deviations (um), each one sigma for one device
+proc ::lofty::recipe::kit_mismatch {device {path ""}} {
+    if {![regexp {^sg13_hv_(nmos|pmos)$} $device -> kind]} {error "kit mismatch: no constants for '$device'"}
+    if {$path eq ""} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {error "kit mismatch: PDK_ROOT is not set"}
+        set path [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models sg13g2_moshv_mismatch.lib]
+    }
+    if {![file isfile $path] || ![file readable $path]} {error "kit mismatch $path: not readable"}
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set constants {}
+    foreach {key scale} {delvto 1 factuo 1 dw 1e6 dl 1e6} {
+        set name sg13g2_hv_${kind}_${key}_mm
+        set found [regexp -all -inline -line "^\\.param\\s+$name\\s*=\\s*(\\S+)\\s*\$" $text]
+        if {[llength $found] != 2} {error "kit mismatch $path: $name is not given exactly once"}
+        set value [lindex $found 1]
+        if {![string is double -strict $value] || $value <= 0} {error "kit mismatch $path: $name is '$value'"}
+        dict set constants $key [expr {$value * $scale}]
+    }
+    return $constants
+}
+
 proc ::lofty::recipe::device {cell name model params} {
     variable state
     foreach key {w l} {
@@ -127,7 +152,7 @@ proc ::lofty::recipe::spice {tag deck names} {
 proc ::lofty::recipe::evaluate {path} {
     if {![file readable $path]} {error "recipe $path: not readable"}
     namespace eval ::lofty::recipe::run {}
-    foreach command {table_corner worst matching device predict unmet note spice get regeneration} {
+    foreach command {table_corner worst matching kit_mismatch device predict unmet note spice get regeneration} {
         interp alias {} ::lofty::recipe::run::$command {} ::lofty::recipe::$command
     }
     interp alias {} ::lofty::recipe::run::lookup {} ::lofty::lookup::at

@@ -75,13 +75,21 @@ proc ::lofty::size::write_all {files} {
 }
 
 proc ::lofty::size::main {arguments} {
-    lassign [options $arguments {out design tables build/tables spec spec recipes recipes work build/size}] \
-            options positional
-    if {[llength $positional] != 1} {error "usage: lofty-pulse size RECIPE ?-out DIR? ?-tables DIR?"}
+    lassign [options $arguments {out design tables build/tables spec spec recipes recipes work build/size config ""
+            pending signoff/pending}] options positional
+    if {[llength $positional] != 1} {
+        error "usage: lofty-pulse size RECIPE ?-out DIR? ?-tables DIR? ?-config FILE? ?-pending FILE?"
+    }
     set recipe [lindex $positional 0]
     if {![regexp {^[a-z][a-z0-9_]*$} $recipe]} {error "bad recipe name '$recipe'"}
 
+    # The configuration's own rows join the specification's, so that the recipe predicts them too
     set spec [::lofty::spec::load [file join [dict get $options spec] $recipe.tcl]]
+    set config [dict get $options config]
+    if {$config eq ""} {set config signoff/$recipe.toml}
+    dict for {name row} [::lofty::spec::own_rows $config $spec] {
+        dict set spec rows $name $row
+    }
     ::lofty::lookup::tables [dict get $options tables]
     set work [file join [dict get $options work] $recipe]
     file delete -force $work
@@ -109,10 +117,48 @@ proc ::lofty::size::main {arguments} {
         set row
     }]
     if {[llength $open]} {puts "  not predicted yet: [join $open {, }]"}
+    # A check that the design misses fails the run unless signoff/pending lists it as
+    # recipe:RECIPE:CHECK with its reason, and a listed check that is met fails too
+    set listed [pending_checks [dict get $options pending] $recipe]
+    set failed 0
+    set missed {}
     foreach entry [::lofty::recipe::get unmet] {
         lassign $entry row reason
-        puts "  unmet $row: $reason"
+        lappend missed $row
+        if {$row in $listed} {
+            puts "  unmet $row (listed in [dict get $options pending]): $reason"
+        } else {
+            puts "  unmet $row: $reason"
+            incr failed
+        }
     }
-    if {[llength [::lofty::recipe::get unmet]]} {return 1}
-    return 0
+    foreach row $listed {
+        if {$row ni $missed} {
+            puts "  listed recipe:$recipe:$row is met: remove it from [dict get $options pending]"
+            incr failed
+        }
+    }
+    return [expr {$failed > 0}]
+}
+
+proc ::lofty::size::pending_checks {path recipe} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "pending $path: no such readable file"
+    }
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set checks {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![string match recipe:* $line]} continue
+        if {![regexp {^recipe:([a-z][a-z0-9_]*):([a-z][a-z0-9_]*)\s+\S} $line -> name check]} {
+            error "pending $path line $number: a recipe row is recipe:RECIPE:CHECK and its reason"
+        }
+        if {$name ne $recipe} continue
+        if {$check in $checks} {error "pending $path line $number: recipe:$recipe:$check is listed twice"}
+        lappend checks $check
+    }
+    return $checks
 }

@@ -26,6 +26,7 @@ namespace eval ::lofty::spec {
         samples number
         statistic string
         stretch boolean
+        reason string
         about string
     }
 }
@@ -225,15 +226,15 @@ proc ::lofty::spec::load {path} {
 
 # Limits files
 
-proc ::lofty::spec::read_toml {path} {
+proc ::lofty::spec::read_toml {path {what limits}} {
     variable bridge
 
     if {![file isfile $path] || ![file readable $path]} {
-        error "limits $path: no such readable file"
+        error "$what $path: no such readable file"
     }
     set python [auto_execok python3]
     if {$python eq ""} {
-        error "limits $path: python3 is not on the path"
+        error "$what $path: python3 is not on the path"
     }
     if {[catch {exec {*}$python $bridge $path} text]} {
         set lines [lsearch -all -inline -not [split $text \n] ""]
@@ -242,10 +243,10 @@ proc ::lofty::spec::read_toml {path} {
         if {[string first $prefix $line] == 0} {
             set line [string range $line [string length $prefix] end]
         }
-        error "limits $path: $line"
+        error "$what $path: $line"
     }
     if {[catch {json::json2dict $text} data]} {
-        error "limits $path: unreadable bridge output: $data"
+        error "$what $path: unreadable bridge output: $data"
     }
     return $data
 }
@@ -305,6 +306,39 @@ proc ::lofty::spec::load_limits {path} {
         error "limits $path: $message"
     }
     return $result
+}
+
+# The project's own rows: [[spec]] entries of a signoff configuration that the spec dict lacks
+proc ::lofty::spec::own_rows {path spec} {
+    variable rowKeys
+
+    set data [read_toml $path configuration]
+    set rows [dict create]
+    if {![dict exists $data spec]} {
+        return $rows
+    }
+    try {
+        set index 0
+        foreach entry [dict get $data spec] {
+            incr index
+            set where "row $index"
+            if {[is_dict $entry] && [dict exists $entry name]} {
+                set where "row [dict get $entry name]"
+            }
+            check_entry $where $entry $rowKeys name
+            set name [dict get $entry name]
+            if {[dict exists $spec rows $name]} {
+                error "$where is also a row of the specification"
+            }
+            if {[dict exists $rows $name]} {
+                error "$where appears twice"
+            }
+            dict set rows $name [dict remove $entry name]
+        }
+    } on error message {
+        error "configuration $path: $message"
+    }
+    return $rows
 }
 
 # Comparison

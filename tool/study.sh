@@ -1,6 +1,7 @@
 #!/bin/sh
 # Runs one study deck on one thread: study.sh [-o OPTIONS] DIR DECK NETLIST PROCESS VDD TEMP [PARAM=VALUE ...]
-# The folder gets the kit's .spiceinit, the corner's models and the cell netlist; cpu.txt holds user and system seconds.
+# The folder gets the kit's .spiceinit, the corner's models and the cell netlist; the parameters also close the
+# deck, so that they override its defaults. cpu.txt holds user and system seconds.
 set -e
 usage="study: usage: study.sh [-o OPTIONS] DIR DECK NETLIST PROCESS VDD TEMP [PARAM=VALUE ...]"
 options=
@@ -32,7 +33,9 @@ cp "$netlist" "$dir/cells.spice"
     echo "* study: $deck"
     echo ".include corner.inc"
     echo ".include cells.spice"
-    sed -e 1d -e '/^\.include/d' "$deck"
+    sed -e 1d -e '/^\.include/d' -e '/^\.end$/d' "$deck"
+    for param in "$@"; do echo ".param $param"; done
+    echo ".end"
 } > "$dir/run.sp"
 cd "$dir"
 status=0

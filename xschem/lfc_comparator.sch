@@ -21,37 +21,37 @@ C {devices/lab_pin.sym} 320 -730 0 0 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 280 -700 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 320 -670 0 0 {name=l3 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 320 -700 0 0 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 460 -700 0 0 {name=MT l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 -700 0 0 {name=MT l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 -730 0 0 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 440 -700 0 0 {name=l6 sig_type=std_logic lab=IBIAS}
 C {devices/lab_pin.sym} 480 -670 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 480 -700 0 0 {name=l8 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 -700 0 0 {name=M1A l=1.25u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 -700 0 0 {name=M1A l=0.6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 -730 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 600 -700 0 0 {name=l10 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 640 -670 0 0 {name=l11 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 640 -700 0 0 {name=l12 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -700 0 0 {name=M1B l=1.25u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -700 0 0 {name=M1B l=0.6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 800 -730 0 0 {name=l13 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 760 -700 0 0 {name=l14 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 800 -670 0 0 {name=l15 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 800 -700 0 0 {name=l16 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 -700 0 0 {name=M2A l=1.25u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 -700 0 0 {name=M2A l=0.6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 960 -730 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 920 -700 0 0 {name=l18 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 960 -670 0 0 {name=l19 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 960 -700 0 0 {name=l20 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -700 0 0 {name=M2B l=1.25u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -700 0 0 {name=M2B l=0.6u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -730 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1080 -700 0 0 {name=l22 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1120 -670 0 0 {name=l23 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1120 -700 0 0 {name=l24 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -700 0 0 {name=ML1 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -700 0 0 {name=ML1 l=5u w=0.95u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -730 0 0 {name=l25 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1240 -700 0 0 {name=l26 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1280 -670 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 -700 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -700 0 0 {name=ML2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -700 0 0 {name=ML2 l=5u w=0.95u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -730 0 0 {name=l29 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1400 -700 0 0 {name=l30 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1440 -670 0 0 {name=l31 sig_type=std_logic lab=VSS}
@@ -81,32 +81,32 @@ C {devices/lab_pin.sym} 960 -590 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 920 -560 0 0 {name=l50 sig_type=std_logic lab=latchb}
 C {devices/lab_pin.sym} 960 -530 0 0 {name=l51 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 960 -560 0 0 {name=l52 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -560 0 0 {name=MRA l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -560 0 0 {name=MRA l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -590 0 0 {name=l53 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 1080 -560 0 0 {name=l54 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1120 -530 0 0 {name=l55 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1120 -560 0 0 {name=l56 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1260 -560 0 0 {name=MRB l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1260 -560 0 0 {name=MRB l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -590 0 0 {name=l57 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 1240 -560 0 0 {name=l58 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1280 -530 0 0 {name=l59 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1280 -560 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -560 0 0 {name=MCA l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -560 0 0 {name=MCA l=3u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -590 0 0 {name=l61 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1400 -560 0 0 {name=l62 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1440 -530 0 0 {name=l63 sig_type=std_logic lab=qa}
 C {devices/lab_pin.sym} 1440 -560 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -420 0 0 {name=MCB l=1u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -420 0 0 {name=MCB l=3u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -450 0 0 {name=l65 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 280 -420 0 0 {name=l66 sig_type=std_logic lab=qa}
 C {devices/lab_pin.sym} 320 -390 0 0 {name=l67 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 320 -420 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 -420 0 0 {name=MXA l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 -420 0 0 {name=MXA l=3u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 -450 0 0 {name=l69 sig_type=std_logic lab=qa}
 C {devices/lab_pin.sym} 440 -420 0 0 {name=l70 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 480 -390 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 -420 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 -420 0 0 {name=MXB l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 -420 0 0 {name=MXB l=3u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 -450 0 0 {name=l73 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 600 -420 0 0 {name=l74 sig_type=std_logic lab=qa}
 C {devices/lab_pin.sym} 640 -390 0 0 {name=l75 sig_type=std_logic lab=VSS}

@@ -1,0 +1,6 @@
+# Signoff configuration for the test recipes, without own rows
+
+name = "small"
+
+[library]
+cells = ["lfc_integrator", "lfc_comparator"]

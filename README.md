@@ -11,7 +11,7 @@ With 5 pF on the node (a 3 pF photodiode model and a 2 pF `cap_cmim`) the nomina
 | Cell | Schematic | Layout | Sign-off |
 |---|---|---|---|
 | `lfc_integrator` | `xschem/lfc_integrator.sch` | `layout/lfc_integrator.tcl` | DRC, LVS and extraction |
-| `lfc_comparator` | `xschem/lfc_comparator.sch` | `layout/lfc_comparator.tcl` | DRC, LVS and extraction; offset met after extraction |
+| `lfc_comparator` | `xschem/lfc_comparator.sch` | `layout/lfc_comparator.tcl` | DRC, LVS and extraction; offset rows met after extraction at 0.5, 1 and 2.5 uA |
 | `lfc_clockgen`, `lfc_control`, `lfc_converter` | not yet | not yet | pending |
 | `lfc_bias` | not yet | not yet | pending |
 

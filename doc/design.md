@@ -60,27 +60,94 @@ An earlier version of the bench printed -41.4 pA at 27 C. Its settling node has 
 | `TRIP` | output | high for the rest of a phase that found `INP` below `INN` |
 | `VDD`, `VSS` | supply | |
 
-The preamplifier is a PMOS pair in its own well, so that its source-to-bulk voltage is zero and the tables hold it at every corner, with diode-connected NMOS loads. The pair carries 1 uA a side from a tail mirrored twice from `IBIAS`. Its outputs drive the PMOS inputs of a regenerative latch whose inner nets are reset to `VSS`, and `TRIP` is the latch output `qb` after two inverters, with a matching inverter on `qa`.
+The preamplifier is a PMOS pair in its own well, so that its source-to-bulk voltage is zero and the tables hold it at every corner, with diode-connected NMOS loads. The tail is mirrored from `IBIAS` at four times its current, so each side carries 2 uA at the nominal 1 uA. The outputs drive the PMOS inputs of a regenerative latch whose inner nets are reset to `VSS`, and `TRIP` is the latch output `qb` after two inverters, with a matching inverter on `qa`.
 
-The recipe sizes the pair from the PMOS matching constant of `lofty-pulse matching` (4.9 mV um at its worst corner). Each side is 3.0/1.25 um, drawn as two units for a common-centroid quad. The loads (0.5/10 um) give the preamplifier a gain of about 3.1, and the mismatch of the loads, the latch inputs (4/1 um) and the cross-coupled pairs (2/1 um) is referred to the input through it. That predicts a 3 sigma offset of 14.2 mV with a mean of zero. The signoff run of 2026-12-24 on the schematic measured mean plus and minus 3 sigma of -10.6 and +10.7 mV at tt, -10.1 and +10.4 mV at `ss_3v0_125c` and -11.3 and +11.1 mV at `ff_3v6_m40c`, so the prediction is about a third too high, mostly because it counts the cross-coupled pairs in full. On the extracted cell (`signoff run signoff/lfc.toml --only drc,lvs,pex,spec`, 2026-12-24) the same figures were -11.0 and +12.8 mV at tt, -11.9 and +12.0 mV at `ss_3v0_125c` and -9.5 and +14.7 mV at `ff_3v6_m40c`. The layout adds a systematic offset of 1 to 3.5 mV (see below), and every figure stays within the prediction's band.
+| Device | Size (W/L, um) | Role |
+|---|---|---|
+| `M1A`, `M1B`, `M2A`, `M2B` | 6/0.6 each, two units a side | input pair |
+| `ML1`, `ML2` | 0.95/5 | diode loads |
+| `MB`, `MT` | 2/2, 8/2 | bias diode and tail |
+| `MRA`, `MRB` | 2/1 | latch inputs |
+| `MCA`, `MCB` | 6/3 | PMOS cross pair |
+| `MXA`, `MXB` | 6/3 | NMOS cross pair |
 
-The recipe also checks the latch's regeneration at the slow corner. At the metastable point the NMOS cross pair (2/1 um) has 125 uS at `ss_3v0_125c`, and it must resolve about 394 fF on each output (its own MIM, twice the MIM across the outputs, and the wiring that the extraction shows). That is a time constant of 3.14 ns, and a 0.5 mV input, 1.6 mV after the preamplifier, grows to half the supply in 21.5 ns, under the recipe's bound of a tenth of the 450 ns phase. `make study-latch` holds the input of the extracted cell 2 mV and 20 mV below the threshold at `ss_3v0_125c` and printed decisions 45.4 ns and 37.5 ns after the enable edge, so the time constant from simulation is 3.42 ns, 9 % above the hand figure. The rest of the delay comes from the enable gate and the output buffer, which the slowing capacitors also load.
+### Bias and gap range
+
+`lfc_bias` may deliver anywhere from 0.5 to 2.5 uA, and the clock generator's gaps may lie between 20 and 50 ns. Two own rows in `signoff/lfc.toml` hold the offset at the ends, each with 40 mismatch samples: `offset_bias_high` at 2.5 uA and 50 ns gaps at tt and `ss_3v0_125c`, and `offset_bias_low` at 0.5 uA and 20 ns gaps at tt and `ff_3v6_m40c`. The offset bench takes `ibias` and `gap` as parameters, with the locked row's 1 uA and 40 ns as defaults.
+
+At the high end the loads set the pair's headroom. The recipe sizes them at 2.5 uA and `ss_3v0_125c`, where the loads' gate voltage must stay 0.15 V below `VTHRESH` + |VTp|. With 0.95/5 um they sit at 1.44 V against 1.46 V, the pair keeps 0.23 V of VSD, and the preamplifier gain is 4.33. The first build had 0.5/10 um loads, which put the pair in triode there and let the gain fall to 0.43 (review case C1 in `doc/design_review.rst`).
+
+At the low end the outputs must recover from the latch's reset within the gap. The recipe takes the time constant as the output capacitance (loads, latch inputs and 38 fF of extracted wiring) over the loads' gm at 0.5 uA:
+
+| Corner | Capacitance | gm | tau | 3 tau |
+|---|---|---|---|---|
+| tt | 61 fF | 5.76 uS | 10.6 ns | 31.7 ns |
+| `ss_3v0_125c` | 60 fF | 4.64 uS | 12.8 ns | 38.5 ns |
+| `ff_3v6_m40c` | 62 fF | 6.64 uS | 9.4 ns | 28.2 ns |
+
+None meets the 20 ns gap, and the check is listed in `signoff/pending` with the attempts made. The recovery is slowest at the hot corner, because the loads' gm/ID falls with temperature, so the low end binds at `ss_3v0_125c` rather than at `ff_3v6_m40c`, where the review found case C2. The sweep below shows the same thing as a systematic offset of -1.5 mV there. The row does not run at `ss_3v0_125c` yet (see the last section).
+
+### Offset
+
+The recipe refers each pair's mismatch to the input. The pair, the loads and the latch devices each have a VT part from the matching constant of `lofty-pulse matching` and a current-factor part from the kit's mobility, width and length constants, divided by the device's gm/ID at its own operating point:
+
+    sigma^2 = sigma_pair^2 + (sigma_load^2 + sigma_input^2 + sigma_cross_p^2 + sigma_cross_n^2) / G^2
+
+The latch devices run at 1 to 2 V of overdrive, where the current-factor part is as large as the VT part. With the first latch (2/1 um cross pairs) the recipe predicted a sigma of 5.0 mV at tt, and 200 samples of the extracted cell gave 4.86 mV. The cross pairs are now 6/3 um, and the pair was widened until the recipe's 3 sigma stays under 14 mV, 30 % below the limit, at every corner and bias. The matching constant pools six decks of 300 pairs. Seven seeds of one such deck gave the 4/1 um PMOS pair a sigma of 3.04 to 3.51 mV, and the single deck used before had given 3.47 mV, 6 % above their mean. The bench reads a quarter of its 0.5 mV step low on average, which the prediction includes. On the extracted cell, 200 samples at tt (seeds 1 to 200 on the decks of `signoff sim`) gave a mean of -0.57 mV and a sigma of 3.54 mV, against the recipe's 3.58 mV.
+
+`signoff run signoff/lfc.toml` on 2026-12-24 measured the rows on the extracted cell, 40 samples each. The two extra points were run on the same decks with the bias and gap of the other end, outside the configuration.
+
+| Row | Corner | Predicted | Measured, mean -+ 3 sigma |
+|---|---|---|---|
+| `offset` (1 uA, 40 ns) | tt | -11.0 / +10.5 mV | -12.5 / +12.2 mV |
+| | `ss_3v0_125c` | -10.6 / +10.1 mV | -11.8 / +11.8 mV |
+| | `ff_3v6_m40c` | -11.9 / +11.4 mV | -13.2 / +12.7 mV |
+| `offset_bias_high` (2.5 uA, 50 ns) | tt | -10.1 / +9.6 mV | -11.2 / +10.9 mV |
+| | `ss_3v0_125c` | -9.8 / +9.3 mV | -10.8 / +10.5 mV |
+| | `ff_3v6_m40c`, extra | | -12.0 / +11.6 mV |
+| `offset_bias_low` (0.5 uA, 20 ns) | tt | -12.1 / +11.6 mV | -13.7 / +13.7 mV |
+| | `ff_3v6_m40c` | -13.0 / +12.5 mV | -13.4 / +13.0 mV |
+| | `ss_3v0_125c`, extra | -11.7 / +11.2 mV | -15.9 / +12.5 mV |
+
+Every row meets the 20 mV limit, and every point but the extra one at `ss_3v0_125c` and 0.5 uA meets the 14 mV aim. That point has a mean of -1.7 mV and a sigma of 4.7 mV, so the slow recovery costs both a systematic offset and some sigma, which the recipe does not model. `make compare` holds the 14 predictions of the three rows within their band.
+
+These 40 fixed seeds fall differently on every extracted netlist, because the extraction numbers the devices in its own order. On the three layouts of this change the 40-sample sigma at tt came out 10 % above, 16 % below and 16 % above the sigma of 160 to 200 samples of the same cell, so a ratio of measured to predicted near the ends of the band does not by itself show a model error.
+
+### Phases and the sweep without mismatch
+
+Both phases decide with one latch, and in the converter every decision before a trip is a clear no. The bench therefore gives each counted decision a no in the phase before it, with `INP` 100 mV above the threshold until 85 ns into that phase. With `phase=1` only the `PHI1` decision counts, with `phase=2` only the `PHI2` one, and the default counts both. A sweep at `--samples 0` on the extracted cell (`tool/study.sh`, sign-off options, 2026-12-24) printed:
+
+| Corner | 1 uA, 40 ns: both / PHI1 / PHI2 | 2.5 uA, 50 ns | 0.5 uA, 20 ns |
+|---|---|---|---|
+| tt | -0.5 / -1.0 / -0.5 mV | -0.5 / -0.5 / -0.5 mV | -0.5 / -0.5 / -0.5 mV |
+| `ss_3v0_125c` | -0.5 / -0.5 / -0.5 mV | -0.5 / -0.5 / -0.5 mV | -1.5 / -1.5 / -1.5 mV |
+| `ff_3v6_m40c` | -0.5 / -1.0 / -0.5 mV | -0.5 / -1.0 / -0.5 mV | -0.5 / -0.5 / -0.5 mV |
+
+The phases agree within one 0.5 mV step everywhere. The first build read +10.46 mV at `ff_3v6_m40c`, 0.5 uA and 20 ns, and all its samples tripped on the same phase (review case C2).
+
+### Latch
+
+The recipe also checks the latch's regeneration at the slow corner. At the metastable point the NMOS cross pair (6/3 um) has 126 uS at `ss_3v0_125c`, and it must resolve about 512 fF on each output (its own MIM, twice the MIM across the outputs, the wiring that the extraction shows and the gates of the cross pairs). That is a time constant of 4.05 ns, and a 0.5 mV input, 1.9 mV after the preamplifier, grows to half the supply in 27.1 ns, under the recipe's bound of a tenth of the 450 ns phase. `make study-latch` holds the input of the extracted cell 2 mV and 20 mV below the threshold at `ss_3v0_125c` and printed decisions 76.6 ns and 57.5 ns after the enable edge on 2026-12-24, so the time constant from simulation is 8.26 ns, twice the hand figure. With the 2/1 um cross pairs of the first latch the same study gave 3.42 ns against 3.14 ns. The recipe therefore misses about half of what slows the larger cross pairs, and the decision at 2 mV comes 77 ns into the phase, beyond the recipe's own bound of 45 ns. `RST` still keeps about 360 ns of the 450 ns phase at a 0.5 mV input, more than twice the 178 ns that the reset switch needs at the slow corner, but the bound and the model wait in `signoff/pending` for the converter's gain bench.
 
 Every switching net of the latch, the enable and the output buffer carries an 8 by 8 um MIM (about 97 fF), and two more sit across the latch pairs. They slow the latch to a few ns, which costs nothing at a 450 ns phase but keeps ngspice from diverging on the clock edges (see `doc/reports/simulation-cost.md`). They add at most about 8 uA of supply current at 1 MHz (12 x 97 fF x 3.3 V x 2 MHz).
 
-The offset bench ramps `INP` from 30 mV above to 30 mV below the threshold at 0.5 mV per decision and prints `offset_mv`, the input difference at the first rising edge of `TRIP`. A last drop to 0.5 V below the threshold makes any working comparator trip, and a comparator that never trips prints 1000 mV, which fails the row.
+### Offset bench
+
+`benches/offset.sp` searches the input by successive approximation on a 0.5 mV grid from -64 to +64 mV. Each of its eight steps is one transient of 1.3 us, that is 1.3 clock periods, with the input held by `alter`, so a sample costs 10.4 periods in place of the 66 of the earlier ramp. The search keeps the highest grid point that trips, as a ramp from above would find it, and prints `offset_mv`. A comparator that never trips prints -64 mV, and `tests/offset_bench.test` covers the search. At `--samples 0` on the extracted cell the search and the old ramp (`benches/offset_ramp.sp`, kept for this comparison) read -0.50 and -0.57 mV at tt, -0.50 and -0.60 mV at `ss_3v0_125c` and -0.50 and -0.55 mV at `ff_3v6_m40c`, so they agree within 0.1 mV. The ramp reads the input at the first trip to the nearest time point, and the search reads the grid point below it.
 
 ### Comparator layout
 
-`layout/lfc_comparator.tcl` draws the cell in Magic from the kit's generators. It reads the device sizes from `design/lfc.sizes.tcl` and the connections from the schematic's netlist, so the layout follows both without hand edits. The transistors sit in five rows, from the bottom: the NMOS loads and cross-coupled pair, the other NMOS, every PMOS with its well on `VDD`, and two rows for the input quad. Each row has a tap stripe on its north side, an n+ stripe in the PMOS wells and a p+ stripe in the substrate.
+`layout/lfc_comparator.tcl` draws the cell in Magic from the kit's generators. It reads the device sizes from `design/lfc.sizes.tcl` and the connections from the schematic's netlist, so the layout follows both without hand edits. The transistors sit in five rows, from the bottom: the NMOS loads with the NMOS cross pair, the other NMOS, every PMOS with its well on `VDD`, and two rows for the input quad. Each row has a tap stripe on its north side, an n+ stripe in the PMOS wells and a p+ stripe in the substrate.
 
-Every source and drain leaves its device on Metal2 upwards into the channel above the row, and every gate leaves downwards into the channel below. In a channel each net has one horizontal Metal3 track, and each track runs east to a vertical Metal4 spine for its net. The 12 MIM units stand in two columns east of the spines and reach them on TopMetal1 straps. Column A holds the two units across the latch at its top, with their bottom plates brought up to TopMetal1 beside them. Every other bottom plate lies on one Metal5 plane that is tied to the `VSS` spine.
+Every source and drain leaves its device on Metal2 upwards into the channel above the row, and every gate leaves downwards into the channel below. In a channel each net has one horizontal Metal3 track, and each track runs east to a vertical Metal4 spine for its net. The 12 MIM units stand in two columns east of the spines and reach them on TopMetal1 straps. Column A holds the floating units across the latch at its top, with their bottom plates brought up to TopMetal1 beside them. Every other bottom plate lies on one Metal5 plane that is tied to the `VSS` spine and stops 3 um below the floating units.
 
-The input pair is a common-centroid quad. The first quad row holds `M1A` and `M2A`, the second holds `M2B` and `M1B`, so each side of the pair has one unit on each diagonal. Each row has a dummy at both ends, with all its terminals on `tail`, which the sign-off's LVS drops as shorted. The right-hand device of every matched pair is mirrored, so that the two drains (or shared sources) meet between them.
+The input pair is a common-centroid quad. The first quad row holds `M1A` and `M2A`, the second holds `M2B` and `M1B`, so each side of the pair has one unit on each diagonal. Each row has a dummy at both ends, with all its terminals on `tail`, which the sign-off's LVS drops as shorted. Every half of the preamplifier and latch is the mirror image of the other half about the middle of its group, and the devices beside a group present the same nets on either side: the output inverter on `qb` and its dummy on `qa`, then the bias devices, whose gates do not switch.
 
-The matched nets `outp`/`outn`, `a`/`b` and `qa`/`qb` need more care than their devices. A first version of the layout routed them like every other net. Its extracted netlist put 9 fF between `latchb` and `qb` along 100 um of neighbouring spines, and the latch then resolved the same way whatever the input (an offset of -280 mV at tt without mismatch). The pairs now run on neighbouring tracks and spines, with a `VSS` shield track or spine on each side of every pair, and each pair's tracks start at the same place. Their tracks lie at the edge of each channel that the stubs of other nets never cross. The units on `a`, `b`, `qa` and `qb` sit next to each other in column B, so that their straps are equally long. After these changes `signoff sim signoff/lfc.toml offset --samples 0` on the extracted cell printed 1.95 mV at tt, 0.92 mV at `ss_3v0_125c` and 3.47 mV at `ff_3v6_m40c`, against -0.05 mV for the schematic at tt. What is left comes mostly from 2.5 fF more capacitance to `VSS` on `b` than on `a`.
+The matched nets `outp`/`outn`, `a`/`b` and `qa`/`qb` need more care than their devices. A first version routed them like every other net, and 9 fF between `latchb` and `qb` along neighbouring spines made the latch resolve the same way whatever the input (-280 mV at tt without mismatch). The pairs now run on neighbouring tracks and spines with a `VSS` shield on each side. `outp` and `outn` have a shield of their own on each side, one track pitch away, so that they carry less wiring capacitance. Each pair's tracks start together and end together at the farther of the two spines. The MIM units of `qa`, `a`, `b` and `qb` sit in that order in column B, with the mirrored pair `da` and `tb` and the common `latchb` between their straps, and the slots beside the group stay empty. An earlier arrangement put 1 fF more of `s` and `nor1` on `a` than on `b` and shifted the extracted offset by up to 6.5 mV at `ff_3v6_m40c` and 0.5 uA. The top-plate spines of `a` and `qa` are 4.6 and 2.3 um longer than they need to be, so that they carry the same capacitance as those of `b` and `qb` (about 0.12 fF per um).
 
-The cell measures 6529 um2 in the sign-off's area figure, and most of it is the two MIM columns.
+The extracted cell now couples the pairs almost equally to every other net. Between mirror-image couplings the largest differences are 0.21 fF (`TRIP` to `a` and to `b`), 0.20 fF (`qa` to `da` against `qb` to `tb`) and 0.17 fF (`VSS` to `outp` and to `outn`). The sweep without mismatch above reads -0.5 mV, one grid step, at every point but the slow, hot, low-bias one.
+
+The cell measures 10589 um2 in the sign-off's area figure. The two MIM columns and the 6/3 um cross pairs take most of it.
 
 ## Rules for parts not built yet
 

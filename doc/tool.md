@@ -30,7 +30,7 @@ The total gate capacitance is the PSP instance's `cgg` plus its overlap terms `c
 
 ## Matching constants
 
-`lofty-pulse matching` runs one ngspice deck per table corner with the kit's mismatch models. Each deck holds 300 diode-connected pairs of 4/1 um devices of each kind at 1 uA, and every instance draws its own mismatch when the deck is parsed, so a single operating point gives all samples. The seed is fixed (`.options seed=11`). The table gives the standard deviation of the gate-voltage difference of a pair and the Pelgrom constant A = sigma / sqrt(2) x sqrt(W L) of one device. On this kit it is about 4.7 mV um for the PMOS and 6.8 mV um for the NMOS at every corner, close to the 4.5 mV um that the plan's review assumed for the PMOS.
+`lofty-pulse matching` runs six ngspice decks per table corner with the kit's mismatch models, with the seeds 11 to 16 (`-decks` and `-seed` change them). Each deck holds 300 diode-connected pairs of 4/1 um devices of each kind at 1 uA, and every instance draws its own mismatch when the deck is parsed, so a single operating point gives all samples of a deck. The decks are pooled by their variances, because one deck of 300 pairs gives the constant only to about 6 %, and one deck of 2,000 pairs runs far longer than six of 300. The table gives the standard deviation of the gate-voltage difference of a pair and the Pelgrom constant A = sigma / sqrt(2) x sqrt(W L) of one device. On this kit it is about 4.7 mV um for the PMOS and 6.9 mV um for the NMOS at every corner, close to the 4.5 mV um that the plan's review assumed for the PMOS. The recipe also reads the kit's own mismatch constants for the current factor (mobility, width and length) from the model files under `$PDK_ROOT`.
 
 ## Lookups and solver
 
@@ -50,14 +50,15 @@ A recipe is evaluated in a namespace that holds the specification dict (`spec`) 
 | `table_corner CORNER ?TEMP?` | the table of a locked corner, such as `ss_125` for `ss_3v0_125c` |
 | `worst VALUES max/min` | the worst entry of a list of names and values |
 | `matching DEVICE TABLE` | the Pelgrom constant (mV um) that `lofty-pulse matching` measured for that table corner |
+| `kit_mismatch DEVICE` | the kit's one-device mismatch constants of an hv device: `delvto` (V um), `factuo` (fraction um), `dw` and `dl` (um) |
 | `device CELL NAME MODEL PARAMS` | sets a device's `w`, `l` and `ng` (um) |
 | `predict ROW POINT VALUE UNIT {LOW HIGH}` | a prediction at one of signoff's points, with the band that measured over predicted must lie in, narrower than a factor of two |
 | `spice TAG DECK NAMES` | runs a small deck in `build/size/RECIPE/` and returns its printed figures |
 | `regeneration C GM START FINAL` | the time a latch of time constant C/GM needs to grow START volts to FINAL |
-| `unmet ROW REASON` | declares a row that the recipe cannot meet |
+| `unmet CHECK REASON` | declares a row or check that the recipe cannot meet |
 | `note TEXT` | prints a line of the design |
 
-An unmet row is printed and makes the run exit non-zero. Rows that the recipe does not predict yet are printed as such. Every error ends the run with one line, and files are written under temporary names and renamed only when the run is complete, so a failed run replaces nothing.
+An unmet check is printed and makes the run exit non-zero, unless `signoff/pending` (or the file that `-pending` names) lists it as `recipe:RECIPE:CHECK` with its reason. A listed check that is met fails the run too, so the list cannot go stale. `-config` names the signoff configuration whose own rows join the specification's (default `signoff/RECIPE.toml`). Rows that the recipe does not predict yet are printed as such. Every error ends the run with one line, and files are written under temporary names and renamed only when the run is complete, so a failed run replaces nothing.
 
 ## Comparison
 

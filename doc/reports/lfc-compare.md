@@ -5,13 +5,21 @@ The ratio is measured over predicted.
 
 | Row | Point | Predicted | Measured | Ratio | Band | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| offset | tt, 3sigma of 40 samples | -14.24 mV | -10.973 mV | 0.77058 | 0.66 to 1.3 | layout | pass |
-| offset | tt, 3sigma of 40 samples | 14.24 mV | 12.849 mV | 0.90228 | 0.66 to 1.3 | layout | pass |
-| offset | ss_3v0_125c, 3sigma of 40 samples | -14.158 mV | -11.94 mV | 0.84337 | 0.66 to 1.3 | layout | pass |
-| offset | ss_3v0_125c, 3sigma of 40 samples | 14.158 mV | 11.982 mV | 0.84633 | 0.66 to 1.3 | layout | pass |
-| offset | ff_3v6_m40c, 3sigma of 40 samples | -14.178 mV | -9.4964 mV | 0.6698 | 0.66 to 1.3 | layout | pass |
-| offset | ff_3v6_m40c, 3sigma of 40 samples | 14.178 mV | 14.675 mV | 1.035 | 0.66 to 1.3 | layout | pass |
+| offset | tt, 3sigma of 40 samples | -10.979 mV | -12.483 mV | 1.137 | 0.66 to 1.3 | layout | pass |
+| offset | tt, 3sigma of 40 samples | 10.479 mV | 12.183 mV | 1.1626 | 0.66 to 1.3 | layout | pass |
+| offset | ss_3v0_125c, 3sigma of 40 samples | -10.576 mV | -11.762 mV | 1.1121 | 0.66 to 1.3 | layout | pass |
+| offset | ss_3v0_125c, 3sigma of 40 samples | 10.076 mV | 11.762 mV | 1.1673 | 0.66 to 1.3 | layout | pass |
+| offset | ff_3v6_m40c, 3sigma of 40 samples | -11.861 mV | -13.153 mV | 1.109 | 0.66 to 1.3 | layout | pass |
+| offset | ff_3v6_m40c, 3sigma of 40 samples | 11.361 mV | 12.653 mV | 1.1138 | 0.66 to 1.3 | layout | pass |
+| offset_bias_high | tt gap=50n ibias=2.5u, 3sigma of 40 samples | -10.107 mV | -11.242 mV | 1.1123 | 0.66 to 1.3 | layout | pass |
+| offset_bias_high | tt gap=50n ibias=2.5u, 3sigma of 40 samples | 9.607 mV | 10.942 mV | 1.1389 | 0.66 to 1.3 | layout | pass |
+| offset_bias_high | ss_3v0_125c gap=50n ibias=2.5u, 3sigma of 40 samples | -9.8494 mV | -10.844 mV | 1.101 | 0.66 to 1.3 | layout | pass |
+| offset_bias_high | ss_3v0_125c gap=50n ibias=2.5u, 3sigma of 40 samples | 9.3494 mV | 10.494 mV | 1.1225 | 0.66 to 1.3 | layout | pass |
+| offset_bias_low | tt gap=20n ibias=0.5u, 3sigma of 40 samples | -12.102 mV | -13.739 mV | 1.1353 | 0.66 to 1.3 | layout | pass |
+| offset_bias_low | tt gap=20n ibias=0.5u, 3sigma of 40 samples | 11.602 mV | 13.739 mV | 1.1842 | 0.66 to 1.3 | layout | pass |
+| offset_bias_low | ff_3v6_m40c gap=20n ibias=0.5u, 3sigma of 40 samples | -13.037 mV | -13.394 mV | 1.0274 | 0.66 to 1.3 | layout | pass |
+| offset_bias_low | ff_3v6_m40c gap=20n ibias=0.5u, 3sigma of 40 samples | 12.537 mV | 12.969 mV | 1.0345 | 0.66 to 1.3 | layout | pass |
 
-6 predictions: 6 pass, 0 fail. 0 measurements not predicted.
+14 predictions: 14 pass, 0 fail. 0 measurements not predicted.
 
 Not compared, left out by -rows: leakage.

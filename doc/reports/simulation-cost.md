@@ -4,17 +4,25 @@ The plan budgets 40 ms of CPU per simulated clock period for the extracted conve
 
 ## Comparator and proxy
 
-`make study-cost` extracts the comparator with `signoff extract signoff/lfc.toml lfc_comparator` and runs three decks on one thread at tt, 3.3 V and 27 C with `reltol=1e-4`, each for 66 clock periods. The offset bench (`benches/offset.sp`) runs once on the schematic netlist and once on the extracted one. The proxy (`benches/cost_proxy.sp`) stands for the part of the converter that switches in every period: the extracted comparator, driven by a phase generator of two cross-coupled NOR gates with four inverters in each feedback path, all hv devices with 96 fF of MIM on every output, as in the comparator. Its phases come out with a 39.6 ns gap. The input alternates 20 mV either side of the threshold every 3 us, so `TRIP` switches as in a conversion. CPU is user plus system time of the ngspice process. Four runs of `make study-cost` on 2026-12-24 on this machine (8 cores, ngspice 45), two of them while sign-off runs loaded the other cores, gave the ranges below. The same deck varied by up to 20 % from run to run.
+`make study-cost` extracts the comparator with `signoff extract signoff/lfc.toml lfc_comparator` and runs five decks on one thread at tt, 3.3 V and 27 C with the sign-off's options (`reltol=1e-4 trtol=50`). The offset search (`benches/offset.sp`) and the earlier offset ramp (`benches/offset_ramp.sp`) each run once on the schematic netlist and once on the extracted one. The proxy (`benches/cost_proxy.sp`) stands for the part of the converter that switches in every period: the extracted comparator, driven by a phase generator of two cross-coupled NOR gates with four inverters in each feedback path, all hv devices with 96 fF of MIM on every output, as in the comparator. Its phases come out with a 40.8 ns gap. The input alternates 20 mV either side of the threshold every 3 us, so `TRIP` switches as in a conversion. CPU is user plus system time of the ngspice process. One run on 2026-12-24 on this machine (8 cores, ngspice 45, nothing else running) gave:
 
-| Deck | Netlist | CPU | Per clock period |
-|---|---|---|---|
-| offset | comparator, schematic | 8.9 to 10.8 s | 134 to 163 ms |
-| offset | comparator, extracted | 11.8 to 13.4 s | 179 to 203 ms |
-| cost_proxy | extracted comparator and phase generator | 32.0 to 35.6 s | 485 to 539 ms |
+| Deck | Netlist | Periods | CPU | Per clock period |
+|---|---|---|---|---|
+| offset ramp | comparator, schematic | 66 | 6.0 s | 90 ms |
+| offset ramp | comparator, extracted | 66 | 20.1 s | 305 ms |
+| offset search | comparator, schematic | 10.4 | 1.1 s | 107 ms |
+| offset search | comparator, extracted | 10.4 | 5.0 s | 480 ms |
+| cost_proxy | extracted comparator and phase generator | 66 | 38.5 s | 583 ms |
 
-An earlier measurement on the schematic, with a deck that `signoff sim` wrote, gave 294 ms per period with `reltol=1e-4` and 117 ms with the default tolerance. The deck that `signoff sim` writes for the extracted comparator took 12.8 s here, close to the study's 11.8 s, so the two set-ups agree now, and we did not find what made the earlier figure higher.
+Earlier runs of the same study with `reltol=1e-4` alone varied by up to 20 % from run to run. The search costs more per period than the ramp, because each of its eight transients starts from an operating point and crosses four clock edges in 1.3 us, but a sample costs a quarter of the ramp's CPU.
 
-In `signoff run signoff/lfc.toml --only drc,lvs,pex,spec` the offset row on the extracted comparator, 40 mismatch samples at each of the three corners, took 232 s of wall time on 8 cores, and the whole command 3 min 53 s of wall time and 26.2 min of CPU.
+## Offset search and tolerance
+
+The search replaced the 66-period ramp, and each sample now takes eight transients of 1.3 us. At `--samples 0` the two benches read within 0.1 mV of each other at the three CI corners (`doc/design.md`).
+
+`[spice] options` in `signoff/lfc.toml` is `reltol=1e-4 trtol=50`. Before it was set, the offset search ran side by side in one batch on the extracted cell with `reltol=1e-4` alone and with `trtol=50` added, at tt, `ss_3v0_125c` and `ff_3v6_m40c`, at 1, 2.5 and 0.5 uA with their gaps, and for each of the three phase settings of the bench (54 runs, 8 at a time, 2026-12-24). All 432 decisions were equal, and so every printed offset. The runs with `trtol=50` took 120.1 s of CPU against 223.0 s, a ratio of 0.54. On the previous layout of this change the same comparison flipped one decision, at `ss_3v0_125c`, 0.5 uA and `phase=1` (-0.5 against 0 mV), and gave a ratio of 0.59 while a sign-off run loaded the other cores.
+
+`signoff run signoff/lfc.toml` took 6 min 57 s of wall time and 29.2 CPU-minutes on 8 cores on 2026-12-24, of which the spec stage took 161 s (280 offset samples) and the faults 255 s. The fault `half_width_input` reruns the offset row's 120 samples, which at about 5 s a sample on one core is about 10 minutes when the sign-off gives each fault one core of a small machine. CI on 2 cores has not been timed for this change.
 
 ## Why the comparator is expensive
 
@@ -22,10 +30,10 @@ The kit's non-RF hv PSP cards carry a bulk resistance network (`rbulko`, `rwello
 
 * about 97 fF of MIM on every switching net of the latch, enable and output buffer, so that no net moves more than a fraction of a volt in one step;
 * a pacer source in each clocked bench that puts a breakpoint 2 ns before every clock edge;
-* `reltol=1e-4` in `[spice]` of `signoff/lfc.toml`. With the default tolerance 1 of 120 offset runs still aborted.
+* `reltol=1e-4` in `[spice]` of `signoff/lfc.toml`. With the default tolerance 1 of 120 ramp runs still aborted. `trtol=50` was added later (see above).
 
 With all three, 120 offset runs of the sized comparator finished without an abort. Most of the cost sits in the four clock edges of each period.
 
 ## Consequence for the plan
 
-The proxy is twelve to thirteen times the plan's 40 ms per period. At 500 ms the gain bench (about 2,200 periods) needs 18 CPU-minutes per corner for the always-switching part alone, and the INL short form (about 16,000 periods) 133. The budget of the plan does not hold, so it must be revisited before the converter's benches are written. This is listed in `signoff/pending`.
+The proxy is about fourteen times the plan's 40 ms per period. At 580 ms the gain bench (about 2,200 periods) needs 21 CPU-minutes per corner for the always-switching part alone, and the INL short form (about 16,000 periods) 155. The budget of the plan does not hold, so it must be revisited before the converter's benches are written. This is listed in `signoff/pending`.
