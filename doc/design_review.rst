@@ -204,7 +204,7 @@ After the first clocked cell measured 485 to 539 ms per clock period and C1 to C
      - The sign-off runs every ``[[fault]]`` after the other checks on an equal share of the cores, one core each on a small machine, so ``half_width_input`` reran 120 offset samples of the 66-period ramp in turn (12 min at 6 s a sample).
      - high
      - The faults are budgeted as a serial tail, and the offset bench is a successive-approximation search of 10.4 periods a sample.
-     - ``doc/reports/simulation-cost.md``; open: CI time measured on 2 cores
+     - CI on 2 and 8 cores in ``doc/reports/simulation-cost.md``
    * - P2
      - The budget set stop times at 85 Hz/nA plus 10 % (6,379 periods a corner for INL, not 5,000), left out ``signoff/bias.toml``, and at about 4 ms per device per period a 150 ms target allows only 36 to 40 devices.
      - medium

@@ -22,7 +22,7 @@ The search replaced the 66-period ramp, and each sample now takes eight transien
 
 `[spice] options` in `signoff/lfc.toml` is `reltol=1e-4 trtol=50`. Before it was set, the offset search ran side by side in one batch on the extracted cell with `reltol=1e-4` alone and with `trtol=50` added, at tt, `ss_3v0_125c` and `ff_3v6_m40c`, at 1, 2.5 and 0.5 uA with their gaps, and for each of the three phase settings of the bench (54 runs, 8 at a time, 2026-12-24). All 432 decisions were equal, and so every printed offset. The runs with `trtol=50` took 120.1 s of CPU against 223.0 s, a ratio of 0.54. On the previous layout of this change the same comparison flipped one decision, at `ss_3v0_125c`, 0.5 uA and `phase=1` (-0.5 against 0 mV), and gave a ratio of 0.59 while a sign-off run loaded the other cores.
 
-`signoff run signoff/lfc.toml` took 6 min 57 s of wall time and 29.2 CPU-minutes on 8 cores on 2026-12-24, of which the spec stage took 161 s (280 offset samples) and the faults 255 s. The fault `half_width_input` reruns the offset row's 120 samples, which at about 5 s a sample on one core is about 10 minutes when the sign-off gives each fault one core of a small machine. CI on 2 cores has not been timed for this change.
+`signoff run signoff/lfc.toml` took 6 min 57 s of wall time and 29.2 CPU-minutes on 8 cores on 2026-12-24, of which the spec stage took 161 s (280 offset samples) and the faults 255 s. The fault `half_width_input` reruns the offset row's 120 samples, which at about 5 s a sample on one core is about 10 minutes when the sign-off gives each fault one core of a small machine. `.ci/run` on a clean clone under `taskset -c 0,1` (2 cores, empty HOME) ran green in 22 min 32 s on 2026-12-24, against 53 min 21 s before this change. Its spec stage took 632 s and its faults 484 s. On all 8 cores the same run took 8 min 28 s.
 
 ## Why the comparator is expensive
 
