@@ -26,10 +26,11 @@ rpace pace 0 1k
 * a clear no, so the decisions that count follow a no at INP 100 mV above INN. That
 * input falls to the step's value 85 ns into the phase before the first counted one,
 * which leaves the preamplifier 400 ns to settle. The PHI2 decision at 515 ns and the
-* PHI1 decision at 1015 ns count, and with phase 1 the PHI2 decision is a no as well. Each run stops 285 ns into that PHI1 phase,
-* long after the latch has decided (77 ns at ss_3v0_125c for 2 mV in make study-latch), so a
-* comparator that has not decided by then counts as not tripped. The search keeps the highest grid point that
-* trips, as a ramp from above would find it; -64 mV means no trip in the range.
+* PHI1 decision at 1015 ns count, and with phase 1 the PHI2 decision is a no as well.
+* Each run stops 285 ns into that PHI1 phase, long after the latch has decided (77 ns
+* at ss_3v0_125c for 2 mV in make study-latch), so a comparator that has not decided
+* by then counts as not tripped. The search keeps the highest grid point that trips,
+* as a ramp from above would find it, and -64 mV means no trip in the range.
 .control
 set num_threads=1
 if phase ne 0 & phase ne 1 & phase ne 2

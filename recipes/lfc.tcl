@@ -123,9 +123,10 @@ foreach corner $ci_corners {
 # IBIAS comes from lfc_bias, which may deliver anywhere from 0.5 to 2.5 uA, and the
 # tail carries four times IBIAS. The high end at ss and 125 C sets the loads: their
 # gate voltage must stay a margin below VTHRESH + |VTp|, or the pair leaves
-# saturation and G collapses. The low end at ff and -40 C sets the recovery: the
-# latch reset kicks both outputs at the start of each gap, and the outputs must
-# settle to 5 % (three time constants) within the shortest gap of 20 ns.
+# saturation and G collapses. The low end sets the recovery: the latch reset kicks
+# both outputs at the start of each gap, and the outputs must settle to 5 % (three
+# time constants) within the shortest gap of 20 ns. The bias and gap values are read
+# from the own rows with the sizes file's parser of engineering values.
 set bias_nominal 1e-6
 set tail_ratio 4
 set l_pair 0.6
@@ -160,14 +161,6 @@ proc sigma_total {constant kit w l gm_id {units 1}} {
     set vt [sigma_pair $constant [expr {$w * $units}] $l]
     set beta [expr {[sigma_beta $kit $w $l $units] / $gm_id * 1e3}]
     expr {sqrt($vt * $vt + $beta * $beta)}
-}
-
-# A number as the configuration writes it, such as 2.5u or 50n
-proc spice_number {text} {
-    if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)([munpf]?)$} $text -> mantissa prefix]} {
-        error "'$text' is not a number"
-    }
-    expr {$mantissa * [dict get {"" 1 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15} $prefix]}
 }
 
 # VGS of a device that carries CURRENT at the given bias, by bisection on the tables
@@ -216,9 +209,9 @@ note [format "comparator: A %.2f mV um (PMOS, %s), input pair %.1f/%.2f um a sid
         $a_pmos $corner_p $w_side $l_pair]
 
 # Load width from the headroom at the high end of IBIAS
-set bias_high [spice_number [dict get $spec rows offset_bias_high at ibias]]
-set bias_low [spice_number [dict get $spec rows offset_bias_low at ibias]]
-set gap_short [spice_number [dict get $spec rows offset_bias_low at gap]]
+set bias_high [::lofty::sizes::metres [dict get $spec rows offset_bias_high at ibias]]
+set bias_low [::lofty::sizes::metres [dict get $spec rows offset_bias_low at ibias]]
+set gap_short [::lofty::sizes::metres [dict get $spec rows offset_bias_low at gap]]
 set hot [table_corner ss_3v0_125c]
 set i_high [expr {$tail_ratio * $bias_high / 2.0}]
 set vsg_hot [vgs_for sg13_hv_pmos $hot $l_pair 0.5 0 $w_side $i_high]
@@ -271,7 +264,7 @@ foreach row {offset offset_bias_high offset_bias_low} {
     set bias $bias_nominal
     set conditions ""
     if {[dict exists $entry at]} {
-        set bias [spice_number [dict get $entry at ibias]]
+        set bias [::lofty::sizes::metres [dict get $entry at ibias]]
         set conditions " [join [lmap key [lsort [dict keys [dict get $entry at]]] {
             string cat $key = [dict get $entry at $key]
         }]]"

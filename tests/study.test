@@ -48,17 +48,18 @@ test study-1b {-o without its value is a usage error} -body {
     study -o
 } -result {2 {study: usage: study.sh [-o OPTIONS] DIR DECK NETLIST PROCESS VDD TEMP [PARAM=VALUE ...]}}
 
-test study-6 {the folder gets the corner, the parameters and the deck without its includes} -body {
+test study-6 {the folder gets the corner, the deck without its includes, and the parameters just before .end} -body {
     study $scratch/six benches/latch_delay.sp tests/cases/study/cells.spice ss 3.0 125 step=0.002
     set handle [open $scratch/six/corner.inc]
     set corner [read $handle]
     close $handle
     set handle [open $scratch/six/run.sp]
-    set deck [split [read $handle] \n]
+    set deck [split [string trim [read $handle]] \n]
     close $handle
-    list [regexp {mos_ss\n} $corner] [regexp {\.temp 125\n} $corner] [regexp {\.param step=0.002} $corner] \
+    list [regexp {mos_ss\n} $corner] [regexp {\.temp 125\n} $corner] [lrange $deck end-1 end] \
+        [llength [lsearch -all -exact $deck .end]] \
         [regexp {\.option} $corner] [llength [lsearch -all -regexp $deck {^\.include}]] [lindex $deck 0]
-} -result {1 1 1 0 2 {* study: benches/latch_delay.sp}}
+} -result {1 1 {{.param step=0.002} .end} 1 0 2 {* study: benches/latch_delay.sp}}
 
 test study-7 {-o puts its options into the corner} -body {
     study -o reltol=1e-4 $scratch/seven benches/latch_delay.sp tests/cases/study/cells.spice tt 3.3 27

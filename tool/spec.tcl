@@ -284,26 +284,33 @@ proc ::lofty::spec::load_limits {path} {
             if {![dict exists $data $key]} {
                 continue
             }
-            set index 0
-            foreach entry [dict get $data $key] {
-                incr index
-                set where "$label $index"
-                if {[is_dict $entry] && [dict exists $entry name]} {
-                    set where "$label [dict get $entry name]"
-                }
-                check_entry $where $entry $keys name
-                set name [dict get $entry name]
-                if {[dict exists $result $group $name]} {
-                    error "$label $name appears twice"
-                }
-                dict set result $group $name [dict remove $entry name]
-            }
+            dict set result $group [named_entries $label [dict get $data $key] $keys]
         }
         if {[dict size [dict get $result corners]] + [dict size [dict get $result rows]] == 0} {
             error "holds no corner and no spec row"
         }
     } on error message {
         error "limits $path: $message"
+    }
+    return $result
+}
+
+# Checked entries of a TOML array of tables by their names, each name once
+proc ::lofty::spec::named_entries {label entries keys} {
+    set result [dict create]
+    set index 0
+    foreach entry $entries {
+        incr index
+        set where "$label $index"
+        if {[is_dict $entry] && [dict exists $entry name]} {
+            set where "$label [dict get $entry name]"
+        }
+        check_entry $where $entry $keys name
+        set name [dict get $entry name]
+        if {[dict exists $result $name]} {
+            error "$label $name appears twice"
+        }
+        dict set result $name [dict remove $entry name]
     }
     return $result
 }
@@ -318,22 +325,11 @@ proc ::lofty::spec::own_rows {path spec} {
         return $rows
     }
     try {
-        set index 0
-        foreach entry [dict get $data spec] {
-            incr index
-            set where "row $index"
-            if {[is_dict $entry] && [dict exists $entry name]} {
-                set where "row [dict get $entry name]"
-            }
-            check_entry $where $entry $rowKeys name
-            set name [dict get $entry name]
+        set rows [named_entries row [dict get $data spec] $rowKeys]
+        foreach name [dict keys $rows] {
             if {[dict exists $spec rows $name]} {
-                error "$where is also a row of the specification"
+                error "row $name is also a row of the specification"
             }
-            if {[dict exists $rows $name]} {
-                error "$where appears twice"
-            }
-            dict set rows $name [dict remove $entry name]
         }
     } on error message {
         error "configuration $path: $message"

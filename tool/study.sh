@@ -27,7 +27,6 @@ cp "$netlist" "$dir/cells.spice"
     [ -z "$options" ] || echo ".option $options"
     echo ".temp $temp"
     echo ".param vdd=$vdd vreset=2.0 vthresh=1.0"
-    for param in "$@"; do echo ".param $param"; done
 } > "$dir/corner.inc"
 {
     echo "* study: $deck"
