@@ -34,10 +34,22 @@ unit: layout tables
 
 tables: $(TABLES) build/tables/matching.tsv
 
-$(TABLES) &: tool/tables.tcl
+# The kit's label (its version and a checksum of the model files) is written to the stamp
+# at every make run, but the file is replaced only when the label changes. Its time then
+# follows the kit's content, even when a kit update keeps the files' old times.
+KIT_STAMP ?= build/tables/kit.label
+KIT_LABEL := $(shell tclsh bin/lofty-pulse kit 2>&1)
+ifneq ($(.SHELLSTATUS),0)
+$(error $(KIT_LABEL))
+endif
+ifneq ($(KIT_LABEL),$(shell cat $(KIT_STAMP) 2>/dev/null))
+$(shell mkdir -p $(dir $(KIT_STAMP)) && tclsh bin/lofty-pulse kit > $(KIT_STAMP) 2>&1)
+endif
+
+$(TABLES) &: tool/tables.tcl tool/templates/tables.sp $(KIT_STAMP)
 	tclsh bin/lofty-pulse tables -jobs $(JOBS)
 
-build/tables/matching.tsv: tool/matching.tcl
+build/tables/matching.tsv: tool/matching.tcl $(KIT_STAMP)
 	tclsh bin/lofty-pulse matching -jobs $(JOBS)
 
 # Fresh sizes, predictions and schematics under build/regen, which must equal the committed ones
@@ -74,7 +86,7 @@ build/netlist/%.spice: xschem/%.sch
 		--rcfile $(XSCHEMRC) -o . $(CURDIR)/$< > xschem.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "netlist: no .subckt $* in $@"; exit 1; }
 
-build/gds/%.gds: layout/%.tcl layout/common.tcl design/lfc.sizes.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl tool/sizes.tcl design/lfc.sizes.tcl
 	@mkdir -p build/gds build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null

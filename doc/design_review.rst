@@ -225,3 +225,63 @@ After the first clocked cell measured 485 to 539 ms per clock period and C1 to C
      - medium
      - Own rows at the corner where each end's cause acts, and at tt: ``offset_bias_high`` at ``ss_3v0_125c`` and ``offset_bias_low`` at ``ff_3v6_m40c``. The sweep without mismatch and the recipe's recovery check later put the low end's worst case at ``ss_3v0_125c``, where the row does not run yet.
      - ``offset_bias_high`` and ``offset_bias_low`` in ``signoff/lfc.toml``; open: ``plan:offset-low-ss``
+
+Review of the tool's input checks
+---------------------------------
+
+The changes for damaged and stale tables, the solver's residual, the band rule, the sizes reader and the unit-test runner were given to a reviewer with the requirements, the plan and the list of changes, and nothing else. The reviewer read no code and ran no simulation, so every case below is hand arithmetic on the plan. Where a case named a device bias, it was checked against the netlists afterwards.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - A band that only has to hold 1 inside 0.5 to 2 takes 0.51 to 1.99, so a recipe that drops the divider's factor of two (200 Hz/nA predicted, 104 measured, ratio 0.52) passes, and so does 50 predicted against 95 measured.
+     - high
+     - A band must hold 1, lie strictly between 0.5 and 2 and be narrower than a factor of two, in ``predict`` and in ``compare``.
+     - ``recipe-band-5`` to ``recipe-band-19`` and ``compare-14`` and ``compare-band-1`` to ``compare-band-7``
+   * - I2
+     - A listed miss that is matched by name lets a crash pass, a listed test that passes or never runs is silent, and a test file that stops early runs none of its tests.
+     - high
+     - A listed test must fail with its listed result text. A failure in another way, a listed test that passes and a file without totals each fail the run.
+     - ``runner-5`` to ``runner-13``
+   * - I3
+     - A residual measured against the end values cannot tell ``x - 1 + 0.002 sgn(x - 1)`` (no root) from ``x - 1 + 0.002 tanh((x - 1)/1e-7)`` (a root at 1) at the recipe's tolerance of 1e-5 on 0.05 to 2.5 V, because both leave 0.002 at the answer.
+     - medium
+     - For the check only, the last bracket is halved on to neighbouring doubles, where the continuous case falls to rounding and the step keeps its jump. A jump above a millionth of the larger end value is refused.
+     - ``solver-26`` to ``solver-32c``
+   * - I4
+     - The VSB grid stops at 1.5 V, so the reset NMOS with its source at VRESET (VSB 2.0 V) and the reset PMOS with its well at VDD cannot be looked up, and a switch with a small overdrive is half pinched off at VDS 0.05 V. The reviewer also named the comparator pair at VBS 1.7 V, but the pair's wells are tied to the tail in ``xschem/lfc_comparator.sch``, so it sits at VSB 0.
+     - medium
+     - The switch is sized by hand from ``make study-switch``, not from the tables, so no lookup fails today. Wider VSB and lower VDS points wait for a recipe of the switch.
+     - open: ``plan:table-grid-switch``
+   * - I5
+     - The headroom bound VD at most VG + abs(vth) is the square-law edge of saturation. In weak inversion VSG falls below abs(vth), and the bound alone would let the drain rise past the source.
+     - medium
+     - No change. The recipe subtracts a margin of 0.15 V, more than 4 UT (0.14 V at 125 C). At 2.5 uA and ``ss_3v0_125c`` the pair's VSG is 0.67 V against abs(vth) 0.61 V and its VSD 0.23 V.
+     - the recipe's note in ``make size``, and ``offset_bias_high`` at ``ss_3v0_125c`` in sign-off
+   * - I6
+     - A kit checksum over the corner library and the model library misses the parameter library that the model library includes (``sg13g2_moshv_parm.lib``), so a kit update made only there keeps the old tables.
+     - medium
+     - The checksum covers every hv MOS file that the decks read and ``.spiceinit``, and the make rule follows a stamp that changes with the label.
+     - ``tables-3.4`` and ``tables-7.5``
+   * - I7
+     - The one-sided rows cannot carry a ratio band (an INL bound of 1.06 % FS against 0.3 % measured is a ratio of 0.28), and a bound on a magnitude passes a gain change predicted +0.4 % and measured -0.4 %.
+     - medium
+     - These rows carry a bound and a sign, and ``compare`` checks both once their benches exist.
+     - open: ``plan:compare-one-sided``
+   * - I8
+     - The header can only vouch for the file: a builder that writes VGS 3.6 twice writes a matching count and checksum, ss 125 C rows can sit under a tt 27 C header, and a table built before VDS 0.1 V was added loads when ``size`` runs outside make.
+     - low
+     - Every sweep is checked point by point against the VGS grid, corner and temperature against the file name, and the builder's own checksum against the builder in use.
+     - ``lookup-66``, ``lookup-74``, ``lookup-77``, ``lookup-68`` and ``tables-7.4``
+   * - I9
+     - The sizes reader takes ``ng 0`` and an NMOS length of 0.3 um, below the kit's 0.45 um.
+     - low
+     - ``ng`` must be a positive integer in every reader, the recipe's ``device`` included. Kit limits on W and L are left to DRC and the tables' length range.
+     - ``sizes-refuse-zero_fingers`` and ``recipe-device-fingers``; open: ``plan:sizes-kit-limits``

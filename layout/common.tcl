@@ -20,8 +20,11 @@ proc place {generator name x y params} {
     return [box values]
 }
 
+# Read through the tool's reader, which refuses a missing, zero, negative or garbled size
 proc sizes_of {cell} {
-    source design/lfc.sizes.tcl
+    if {[info commands ::lofty::sizes::load] eq ""} {source tool/sizes.tcl}
+    set sizes [::lofty::sizes::load design/lfc.sizes.tcl]
+    if {![dict exists $sizes $cell]} {error "design/lfc.sizes.tcl has no cell $cell"}
     return [dict get $sizes $cell]
 }
 

@@ -82,7 +82,7 @@ proc direct {corner device l vds vsb vgs} {
     }
     dict with values {
         set gate [expr {$cgg + $cgsol + $cgdol}]
-        return [dict create gm_id [expr {$gm / $ids}] gds_id [expr {$gds / $ids}] \
+        return [dict create id_w [expr {$ids / 10.0}] gm_id [expr {$gm / $ids}] gds_id [expr {$gds / $ids}] \
             ft [expr {$gm / (2 * acos(-1) * $gate)}]]
     }
 }
@@ -116,6 +116,59 @@ foreach {corner device l vds vsb gm_id} $points {
             "$device at $corner, L $l um, VDS $vds V, VSB $vsb V, gm/ID $gm_id: $quantity within 2 %" \
             -body [list off $corner $device $l $vds $vsb $gm_id $quantity] -result {}
     }
+}
+
+# Triode current between the VDS points 0.05, 0.1 and 0.2 V, where the reset switch sits
+proc triode_off {l vds vgs} {
+    need_tables tt_27
+    set got [dict get [::lofty::lookup::by_vgs sg13_hv_nmos tt_27 $l $vds 0 $vgs] id_w]
+    set want [dict get [direct tt_27 sg13_hv_nmos $l $vds 0 $vgs] id_w]
+    set error [expr {100.0 * ($got / $want - 1)}]
+    if {abs($error) <= 2.0} {return ""}
+    format "id_w off by %+.2f %% (lookup %.5g, ngspice %.5g A/um)" $error $got $want
+}
+
+foreach {l vds vgs} {
+    1    0.1   0.8
+    1    0.075 0.8
+    1    0.15  0.8
+    1    0.15  0.9
+    0.45 0.075 1.0
+    0.45 0.15  0.6
+} {
+    test lookup_ngspice-[incr number] \
+        "sg13_hv_nmos at tt_27, L $l um, VDS $vds V, VSB 0 V, VGS $vgs V: id_w within 2 %" \
+        -body [list triode_off $l $vds $vgs] -result {}
+}
+
+# The vth column against a hand reading of the same sweep by the maximum-gm method:
+# the tangent at the largest gm meets zero current at VGS - ID/gm, less VDS/2
+proc extrapolated {corner device l} {
+    need_tables $corner
+    set table [::lofty::lookup::load $corner]
+    set rows [dict get $table sweeps [list $device [expr {double($l)}] 0.05 0.0] rows]
+    set best 0.0
+    foreach row $rows {
+        lassign $row vgs id_w gm_id
+        set gm [expr {$gm_id * $id_w}]
+        if {$gm > $best} {
+            set best $gm
+            set peak $row
+        }
+    }
+    lassign $peak vgs id_w gm_id gds_id ft vth
+    list [expr {$vgs - $id_w / $best - 0.025}] $vth
+}
+
+foreach {device l hand below} {
+    sg13_hv_nmos 0.45 0.690 0.053
+    sg13_hv_nmos 10   0.683 0.120
+} {
+    test lookup_ngspice-[incr number] \
+        "$device $l um at tt_27, VDS 0.05 V: maximum-gm threshold $hand V, vth $below V below it" -body {
+        lassign [extrapolated tt_27 $device $l] threshold vth
+        list [expr {abs($threshold - $hand) < 0.003}] [expr {abs($threshold - $vth - $below) < 0.003}]
+    } -result {1 1}
 }
 
 cleanupTests

@@ -57,22 +57,117 @@ test recipe-band-1 {a band just under a factor of two is taken} -body {
 test recipe-band-2 {a band of exactly a factor of two is refused} -body {
     fresh
     ::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {1.0 2.0}
-} -returnCodes error -match glob -result {*narrower than a factor of two}
+} -returnCodes error -match glob -result {*must hold 1, lie strictly between 0.5 and 2 and be narrower than a factor of two}
 
 test recipe-band-3 {a band that changes sign is refused} -body {
     fresh
     ::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {-0.5 0.9}
-} -returnCodes error -match glob -result {*must be positive*}
+} -returnCodes error -match glob -result {*must hold 1, lie strictly between 0.5 and 2 and be narrower than a factor of two}
 
 test recipe-band-4 {a prediction for a row the specification lacks is refused} -body {
     fresh
     ::lofty::recipe::predict speed {tt} 1.0 Hz {0.9 1.1}
 } -returnCodes error -result {predict: no row speed in the specification}
 
+test recipe-band-5 {a band from 0.5 is refused, naming the row} -body {
+    fresh
+    ::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {0.5 1.1}
+} -returnCodes error -result {predict: leakage band {0.5 1.1} must hold 1, lie strictly between 0.5 and 2 and be narrower than a factor of two}
+
+test recipe-band-6 {a band from 0.5001 is taken} -body {
+    fresh
+    ::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {0.5001 1.0001}
+    ::lofty::recipe::get predictions
+} -result {{leakage {tt temp=125} 10.0 pA 0.5001 1.0001}}
+
+test recipe-band-7 {a band up to 2.0 is refused} -body {
+    fresh
+    ::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {0.9 2.0}
+} -returnCodes error -result {predict: leakage band {0.9 2.0} must hold 1, lie strictly between 0.5 and 2 and be narrower than a factor of two}
+
+test recipe-band-8 {a band up to 1.9999 is taken} -body {
+    fresh
+    ::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {0.99996 1.9999}
+    llength [::lofty::recipe::get predictions]
+} -result 1
+
+test recipe-band-9 {a band from 1.0001 is refused} -body {
+    fresh
+    ::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {1.0001 1.1}
+} -returnCodes error -result {predict: leakage band {1.0001 1.1} must hold 1, lie strictly between 0.5 and 2 and be narrower than a factor of two}
+
+test recipe-band-10 {a band up to 0.9999 is refused} -body {
+    fresh
+    ::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {0.9 0.9999}
+} -returnCodes error -result {predict: leakage band {0.9 0.9999} must hold 1, lie strictly between 0.5 and 2 and be narrower than a factor of two}
+
+test recipe-band-16 {a band of exactly a factor of two is refused, though it holds 1 inside 0.5 to 2} -body {
+    fresh
+    ::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {0.7 1.4}
+} -returnCodes error -result {predict: leakage band {0.7 1.4} must hold 1, lie strictly between 0.5 and 2 and be narrower than a factor of two}
+
+test recipe-band-17 {a band just under a factor of two is taken} -body {
+    fresh
+    ::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {0.7 1.3999}
+    llength [::lofty::recipe::get predictions]
+} -result 1
+
+test recipe-band-18 {a band of 0.51 to 1.99, which lets a factor of two through, is refused} -body {
+    fresh
+    ::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {0.51 1.99}
+} -returnCodes error -match glob -result {predict: leakage band {0.51 1.99} must hold 1,*}
+
+test recipe-band-19 {a band of no width is refused} -body {
+    fresh
+    ::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {1 1}
+} -returnCodes error -match glob -result {predict: leakage band {1 1} must hold 1,*}
+
+test recipe-band-11 {a band given high end first is refused, the same band low end first is taken} -body {
+    fresh
+    list [catch {::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {1.2 0.8}} message] $message \
+            [catch {::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {0.8 1.2}}]
+} -result {1 {predict: leakage band {1.2 0.8} must hold 1, lie strictly between 0.5 and 2 and be narrower than a factor of two} 0}
+
+test recipe-band-12 {a band from 1.5 to 2.5, which a measurement of twice the prediction would pass, is refused} -body {
+    fresh
+    ::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {1.5 2.5}
+} -returnCodes error -result {predict: leakage band {1.5 2.5} must hold 1, lie strictly between 0.5 and 2 and be narrower than a factor of two}
+
+test recipe-band-13 {the bands that lfc predicts with are taken} -body {
+    fresh
+    ::lofty::recipe::predict leakage {tt temp=125} -7.6674 pA {0.75 1.45}
+    ::lofty::recipe::predict offset {tt, 3sigma of 40 samples} -10.979 mV {0.66 1.3}
+    llength [::lofty::recipe::get predictions]
+} -result 2
+
+test recipe-band-14 {a band end of NaN is refused} -body {
+    fresh
+    ::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {NaN 1.1}
+} -returnCodes error -result {predict: leakage band {NaN 1.1} must hold 1, lie strictly between 0.5 and 2 and be narrower than a factor of two}
+
+test recipe-band-15 {a band of one number is refused} -body {
+    fresh
+    ::lofty::recipe::predict leakage {tt temp=125} 10.0 pA {0.9}
+} -returnCodes error -result {predict: leakage band must be two numbers}
+
 test recipe-device-1 {a device without a width is refused} -body {
     fresh
-    ::lofty::recipe::device lfc_integrator MN sg13_hv_nmos {l 0.45}
-} -returnCodes error -result {device lfc_integrator MN: w must be a positive number}
+    ::lofty::recipe::device lfc_integrator MN sg13_hv_nmos {l 0.45 ng 1}
+} -returnCodes error -result {device lfc_integrator MN has no w}
+
+foreach {name params message} {
+    nan      {w NaN l 0.45 ng 1}  {w is 'NaN', not a positive length in um}
+    overflow {w 1e400 l 0.45 ng 1} {w is '1e400', not a positive length in um}
+    zero     {w 2 l 0 ng 1}       {l is '0', not a positive length in um}
+    fingers  {w 2 l 0.45 ng 0}    {ng is '0', not a positive integer}
+    half     {w 2 l 0.45 ng 2.5}  {ng is '2.5', not a positive integer}
+    no_ng    {w 2 l 0.45}         {has no ng}
+} {
+    test recipe-device-$name "a device with $params is refused" -body {
+        fresh
+        ::lofty::recipe::device lfc_integrator MN sg13_hv_nmos $params
+    } -returnCodes error -result "device lfc_integrator MN $message"
+}
 
 test recipe-regeneration-1 {one e-fold of growth takes one time constant} -body {
     format %.4g [::lofty::recipe::regeneration 100e-15 10e-6 0.01 [expr {0.01 * exp(1.0)}]]

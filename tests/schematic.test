@@ -48,7 +48,31 @@ test schematic-6 {a finger count that is no integer is an error} -body {
     set devices [dict get $sizes lfc_integrator]
     dict set devices MN ng 1.5
     ::lofty::schematic::rewrite $committed lfc_integrator $devices x.sch
-} -returnCodes error -result {ng must be a positive integer, not 1.5}
+} -returnCodes error -result {x.sch: lfc_integrator MN ng is '1.5', not a positive integer}
+
+test schematic-6b {a negative width handed straight to the writer is an error} -body {
+    set devices [dict get $sizes lfc_integrator]
+    dict set devices MN w -2.1
+    ::lofty::schematic::rewrite $committed lfc_integrator $devices x.sch
+} -returnCodes error -result {x.sch: lfc_integrator MN w is '-2.1', not a positive length in um}
+
+test schematic-6c {a width past the range of a double is an error} -body {
+    set devices [dict get $sizes lfc_integrator]
+    dict set devices MN w 1e400
+    ::lofty::schematic::rewrite $committed lfc_integrator $devices x.sch
+} -returnCodes error -result {x.sch: lfc_integrator MN w is '1e400', not a positive length in um}
+
+test schematic-6d {a width dropped before the writer does not keep the old one} -body {
+    set devices [dict get $sizes lfc_integrator]
+    dict unset devices C2 w
+    ::lofty::schematic::rewrite $committed lfc_integrator $devices x.sch
+} -returnCodes error -result {x.sch: lfc_integrator C2 has no w}
+
+test schematic-6e {a finger count in the schematic but not in the sizes is an error} -body {
+    set devices [dict get $sizes lfc_integrator]
+    set text [string map {{model=cap_cmim w=25.77u} {model=cap_cmim ng=1 w=25.77u}} $committed]
+    ::lofty::schematic::rewrite $text lfc_integrator $devices x.sch
+} -returnCodes error -result {x.sch: device C1 has ng in the schematic but not in the sizes file}
 
 test schematic-7 {a property list over two lines is refused} -body {
     set devices [dict get $sizes lfc_integrator]
@@ -78,5 +102,41 @@ test schematic-cli-3 {a cell without a schematic is an error} -body {
     set status [catch {exec tclsh bin/lofty-pulse schematics lfc -sizes $path -out $scratch 2>@1} output]
     list $status [string match "*no schematic xschem/lfc_nothing.sch for cell lfc_nothing*" $output]
 } -result {1 1}
+
+# Entries the writer must refuse, each with one line naming file, cell and device
+set refused {
+    negative_width  MN {w is '-2.1', not a positive length in um}
+    zero_width      MN {w is '0', not a positive length in um}
+    no_width        MN {has no w}
+    no_length       MP {has no l}
+    unit_length     MN {l is '0.45u', not a positive length in um}
+    text_width      MN {w is 'abc', not a positive length in um}
+    zero_fingers    MN {ng is '0', not a positive integer}
+    half_finger     MP {ng is '2.5', not a positive integer}
+    no_fingers      MP {has no ng}
+}
+foreach {case device problem} $refused {
+    test schematic-cli-refuse-$case "$case.sizes.tcl ends the command with one line and writes nothing" -body {
+        file delete -force $scratch/lfc_integrator.sch
+        set path $cases/sizes/$case.sizes.tcl
+        set status [catch {exec tclsh bin/lofty-pulse schematics lfc -sizes $path -out $scratch 2>@1} output]
+        regsub {\nchild process exited abnormally$} $output "" output
+        list $status $output [file exists $scratch/lfc_integrator.sch]
+    } -result [list 1 "lofty-pulse schematics: error: sizes file $cases/sizes/$case.sizes.tcl:\
+            lfc_integrator $device $problem" 0]
+}
+
+test schematic-cli-tiny-width {a 1 nm width is positive and is written} -body {
+    set status [catch {exec tclsh bin/lofty-pulse schematics lfc -sizes $cases/sizes/tiny_width.sizes.tcl \
+            -out $scratch 2>@1} output]
+    list $status [regexp { w=0.001u } [read_file $scratch/lfc_integrator.sch]]
+} -result {0 1}
+
+test schematic-cli-clean {the clean sizes are written in full} -body {
+    set status [catch {exec tclsh bin/lofty-pulse schematics lfc -sizes $cases/sizes/clean.sizes.tcl \
+            -out $scratch 2>@1} output]
+    list $status $output [::lofty::sizes::compare $cases/sizes/clean.sizes.tcl $scratch/lfc_integrator.sch \
+            lfc_integrator]
+} -result [list 0 "schematics: wrote $scratch/lfc_integrator.sch" {}]
 
 cleanupTests

@@ -54,4 +54,34 @@ test sizes-11 {the hand-set PMOS switch stays under 8 um} -body {
     expr {[dict get $sizes lfc_integrator MP w] < 8.0}
 } -result 1
 
+# Entries the writer must refuse
+set refused {
+    negative_width  MN {w is '-2.1', not a positive length in um}
+    zero_width      MN {w is '0', not a positive length in um}
+    no_width        MN {has no w}
+    no_length       MP {has no l}
+    unit_length     MN {l is '0.45u', not a positive length in um}
+    text_width      MN {w is 'abc', not a positive length in um}
+    zero_fingers    MN {ng is '0', not a positive integer}
+    half_finger     MP {ng is '2.5', not a positive integer}
+    no_fingers      MP {has no ng}
+}
+foreach {case device problem} $refused {
+    test sizes-refuse-$case "$case.sizes.tcl is refused, naming the cell and the device" -body {
+        ::lofty::sizes::load $cases/$case.sizes.tcl
+    } -returnCodes error -result "sizes file $cases/$case.sizes.tcl: lfc_integrator $device $problem"
+}
+
+test sizes-refuse-compare {the comparison refuses a bad sizes file too} -body {
+    ::lofty::sizes::compare $cases/negative_width.sizes.tcl $schematic lfc_integrator
+} -returnCodes error -result "sizes file $cases/negative_width.sizes.tcl: lfc_integrator MN w is '-2.1', not a positive length in um"
+
+test sizes-tiny-width {a 1 nm width is still positive and loads} -body {
+    dict get [::lofty::sizes::load $cases/tiny_width.sizes.tcl] lfc_integrator MN w
+} -result 0.001
+
+test sizes-capacitor-fingers {a capacitor needs no finger count} -body {
+    dict get [::lofty::sizes::load $cases/clean.sizes.tcl] lfc_integrator C1
+} -result {model cap_cmim w 25.8 l 25.8}
+
 cleanupTests

@@ -1,4 +1,5 @@
 # lofty-pulse compare RECIPE: holds signoff's measured values against the recipe's predictions
+package require csv
 namespace eval ::lofty::compare {}
 
 proc ::lofty::compare::is_number {text} {
@@ -22,40 +23,21 @@ proc ::lofty::compare::lines {path what} {
     return $numbered
 }
 
-# One CSV line as written by Python's csv module: a field with a comma or a
-# quote is quoted, and a quote inside it is doubled.
+# One CSV line as written by Python's csv module, read with tcllib's csv. Its split
+# takes a stray quote without complaint, so the line's form is checked first. The
+# alternate mode is used because the default one reads a quoted empty field as a quote.
 proc ::lofty::compare::csv_fields {line} {
-    set fields {}
-    set length [string length $line]
-    set index 0
-    while 1 {
-        if {[string index $line $index] eq "\""} {
-            set field ""
-            incr index
-            while 1 {
-                set close [string first \" $line $index]
-                if {$close < 0} {error "a quote is not closed"}
-                append field [string range $line $index $close-1]
-                set index [expr {$close + 1}]
-                if {[string index $line $index] ne "\""} break
-                append field \"
-                incr index
-            }
-            if {$index < $length && [string index $line $index] ne ","} {
-                error "text follows a closing quote"
-            }
-        } else {
-            set comma [string first , $line $index]
-            if {$comma < 0} {set comma $length}
-            set field [string range $line $index $comma-1]
-            if {[string first \" $field] >= 0} {error "a quote inside an unquoted field"}
-            set index $comma
+    if {![csv::iscomplete $line]} {error "a quote is not closed"}
+
+    set field {(?:[^",]*|"(?:[^"]|"")*")}
+    if {![regexp "^${field}(?:,${field})*\$" $line]} {
+        regexp -indices "^(?:${field},)*" $line good
+        if {[string index $line [lindex $good 1]+1] eq "\""} {
+            error "text follows a closing quote"
         }
-        lappend fields $field
-        if {$index >= $length} break
-        incr index
+        error "a quote inside an unquoted field"
     }
-    return $fields
+    return [csv::split -alternate $line]
 }
 
 # Positions of the named columns in a header
@@ -110,8 +92,9 @@ proc ::lofty::compare::read_predictions {path} {
             if {![is_number $band_low] || ![is_number $band_high]} {
                 error "$where: band '$band_low' to '$band_high' is neither two numbers nor '-' and 'bound'"
             }
-            if {$band_low <= 0 || $band_high <= $band_low || $band_high / double($band_low) >= 2.0} {
-                error "$where: band $band_low to $band_high must be positive and narrower than a factor of two"
+            if {!($band_low > 0.5 && $band_low <= 1.0 && $band_high >= 1.0 && $band_high < 2.0
+                    && $band_high < 2.0 * $band_low && $band_high > $band_low)} {
+                error "$where: band $band_low to $band_high of row $row must hold 1, lie strictly between 0.5 and 2 and be narrower than a factor of two"
             }
             if {$predicted == 0} {error "$where: a predicted value of zero gives no ratio"}
         }

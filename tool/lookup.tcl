@@ -5,6 +5,11 @@ namespace eval ::lofty::lookup {
     variable cache {}
     variable columns {device l vds vsb vgs id_w gm_id gds_id ft vth cgg_w}
     variable quantities {vgs id_w gm_id gds_id ft vth cgg_w}
+    variable kitLabel ""
+}
+
+if {[info commands ::lofty::tables::kit] eq ""} {
+    source [file join [file dirname [file normalize [info script]]] tables.tcl]
 }
 
 proc ::lofty::lookup::tables {args} {
@@ -33,6 +38,70 @@ proc ::lofty::lookup::corner_parts {corner} {
 
 # Loading
 
+# The kit in use, read once: a table built for another kit is refused
+proc ::lofty::lookup::kit_label {} {
+    variable kitLabel
+    if {$kitLabel eq ""} {set kitLabel [dict get [::lofty::tables::kit] label]}
+    return $kitLabel
+}
+
+proc ::lofty::lookup::numbers {path what text} {
+    if {![llength $text]} {error "table $path: garbled header, no values for $what"}
+    foreach value $text {
+        if {![is_number $value]} {error "table $path: garbled header, $what value '$value' is not a number"}
+    }
+    return [lmap value $text {expr {double($value)}}]
+}
+
+# Header lines by key; the grid of each device and of VGS as numbers
+proc ::lofty::lookup::header {path lines} {
+    if {![string match "# lofty-pulse table*" [lindex $lines 0]]} {
+        error "table $path line 1: garbled header, expected '# lofty-pulse table'"
+    }
+    set header {}
+    set grids {}
+    set number 1
+    while {[string match "#*" [lindex $lines $number]]} {
+        set line [lindex $lines $number]
+        incr number
+        if {![regexp {^# (\w+)\t(.+)$} $line -> key value]} {
+            error "table $path line $number: garbled header line '$line'"
+        }
+        if {$key ne "device"} {
+            dict set header $key $value
+            continue
+        }
+        if {[catch {lassign $value device; dict size [lrange $value 1 end]}]
+                || [lsort [dict keys [lrange $value 1 end]]] ne {l vds vsb}} {
+            error "table $path line $number: garbled device grid '$value'"
+        }
+        set grid {}
+        foreach {name list} [lrange $value 1 end] {
+            dict set grid $name [lsort -real -unique [numbers $path "$device $name" $list]]
+        }
+        dict set grids $device $grid
+    }
+    foreach key {corner temp kit builder vgs rows crc32} {
+        if {![dict exists $header $key]} {error "table $path: garbled header, no $key line"}
+    }
+    if {![dict size $grids]} {error "table $path: garbled header, no device line"}
+    lassign [numbers $path vgs [dict get $header vgs]] start end step
+    if {[llength [dict get $header vgs]] != 3 || $step <= 0 || $end <= $start
+            || abs(($end - $start) / $step - round(($end - $start) / $step)) > 1e-6} {
+        error "table $path: garbled header, VGS grid '[dict get $header vgs]' is not a start, an end and a step"
+    }
+    dict set header vgs [list $start $step [expr {round(($end - $start) / $step) + 1}]]
+    if {![string is integer -strict [dict get $header rows]] || [dict get $header rows] < 1} {
+        error "table $path: garbled header, row count '[dict get $header rows]'"
+    }
+    if {![regexp {^[0-9a-f]{8}$} [dict get $header crc32]]} {
+        error "table $path: garbled header, checksum '[dict get $header crc32]'"
+    }
+    dict set header grids $grids
+    dict set header first $number
+    return $header
+}
+
 proc ::lofty::lookup::load {corner} {
     variable folder
     variable cache
@@ -47,30 +116,26 @@ proc ::lofty::lookup::load {corner} {
     set stream [open $path]
     set text [read $stream]
     close $stream
-    set lines [split [string trimright $text \n] \n]
+    if {[string index $text end] ne "\n"} {
+        error "table $path: the last line has no line end, so the file is cut short"
+    }
+    set lines [split [string range $text 0 end-1] \n]
 
     # Header
-    if {![string match "# lofty-pulse table*" [lindex $lines 0]]} {
-        error "table $path line 1: garbled header, expected '# lofty-pulse table'"
-    }
-    set header {}
-    set number 1
-    while {[string match "#*" [lindex $lines $number]]} {
-        set line [lindex $lines $number]
-        incr number
-        if {![regexp {^# (\w+)\t(.+)$} $line -> key value]} {
-            error "table $path line $number: garbled header line '$line'"
-        }
-        dict set header $key $value
-    }
-    foreach key {corner temp kit} {
-        if {![dict exists $header $key]} {error "table $path: garbled header, no $key line"}
-    }
+    set header [header $path $lines]
+    set number [dict get $header first]
     if {[dict get $header corner] ne $process} {
         error "table $path: header names corner [dict get $header corner], the file name $process"
     }
     if {![is_number [dict get $header temp]] || [dict get $header temp] != $temp} {
         error "table $path: header names temperature [dict get $header temp], the file name $temp"
+    }
+    if {[catch {kit_label} label]} {error "table $path: its kit cannot be checked: $label"}
+    if {[dict get $header kit] ne $label} {
+        error "table $path was built for [dict get $header kit], the kit in use is $label (make tables rebuilds it)"
+    }
+    if {[dict get $header builder] ne [::lofty::tables::builder]} {
+        error "table $path was written by another builder ([dict get $header builder], now [::lofty::tables::builder]; make tables rebuilds it)"
     }
     incr number
     if {[split [lindex $lines $number-1] \t] ne $columns} {
@@ -79,6 +144,7 @@ proc ::lofty::lookup::load {corner} {
 
     # Rows, grouped into VGS sweeps by the text of L, VDS and VSB. A line is
     # checked field by field only when the quick test on the whole line fails.
+    set first $number
     set raw {}
     foreach line [lrange $lines $number end] {
         incr number
@@ -98,35 +164,57 @@ proc ::lofty::lookup::load {corner} {
     }
     if {[dict size $raw] == 0} {error "table $path: no rows"}
 
-    # Keys as numbers, so that 1 and 1.0 name one sweep
+    # Every sweep on the stated grid, each once, and nothing off it
+    set grids [dict get $header grids]
     set sweeps {}
-    set grids {}
     dict for {key rows} $raw {
         lassign $key device l vds vsb
-        set key [list $device [expr {double($l)}] [expr {double($vds)}] [expr {double($vsb)}]]
-        dict lappend sweeps $key {*}$rows
-        lassign $key device l vds vsb
-        dict lappend grids $device,l $l
-        dict lappend grids $device,vds $vds
-        dict lappend grids $device,vsb $vsb
+        set where "table $path line [lindex $rows 0 0]"
+        if {![dict exists $grids $device]} {error "$where: device $device is not in the header"}
+        foreach name {l vds vsb} value [list $l $vds $vsb] {
+            set list [dict get $grids $device $name]
+            set index [lsearch -exact -real $list [expr {double($value)}]]
+            if {$index < 0} {error "$where: $device $name $value is off the grid in the header"}
+            set $name [lindex $list $index]
+        }
+        dict lappend sweeps [list $device $l $vds $vsb] {*}$rows
     }
-    set table [dict create path $path devices {}]
-    foreach device [lsort -unique [lmap key [dict keys $sweeps] {lindex $key 0}]] {
-        set lengths [lsort -real -unique [dict get $grids $device,l]]
-        set drains [lsort -real -unique [dict get $grids $device,vds]]
-        set bulks [lsort -real -unique [dict get $grids $device,vsb]]
-        dict set table devices $device [dict create l $lengths vds $drains vsb $bulks]
-        foreach l $lengths {
-            foreach vds $drains {
-                foreach vsb $bulks {
+    lassign [dict get $header vgs] start step points
+    set table [dict create path $path devices $grids]
+    dict for {device grid} $grids {
+        foreach l [dict get $grid l] {
+            foreach vds [dict get $grid vds] {
+                foreach vsb [dict get $grid vsb] {
                     set key [list $device $l $vds $vsb]
                     if {![dict exists $sweeps $key]} {
                         error "table $path: $device has no sweep at L $l, VDS $vds, VSB $vsb"
                     }
-                    dict set table sweeps $key [sweep $path $key $temp [dict get $sweeps $key]]
+                    set sweep [sweep $path $key $temp [dict get $sweeps $key]]
+                    set vgs [lmap row [dict get $sweep rows] {lindex $row 0}]
+                    if {[llength $vgs] != $points} {
+                        error "table $path: $device at L $l, VDS $vds, VSB $vsb has [llength $vgs] VGS points, the grid $points"
+                    }
+                    set index 0
+                    foreach value $vgs {
+                        if {abs($value - ($start + $index * $step)) > 1e-6} {
+                            error "table $path: $device at L $l, VDS $vds, VSB $vsb has VGS $value off the grid"
+                        }
+                        incr index
+                    }
+                    dict set table sweeps $key $sweep
                 }
             }
         }
+    }
+
+    # Count and checksum last, so that a garbled line is named above
+    set rows [lrange $lines $first end]
+    if {[llength $rows] != [dict get $header rows]} {
+        error "table $path holds [llength $rows] rows, its header [dict get $header rows]"
+    }
+    set checksum [format %08x [zlib crc32 [join $rows \n]]]
+    if {$checksum ne [dict get $header crc32]} {
+        error "table $path: the rows give crc32 $checksum, the header [dict get $header crc32], so the file was changed after it was written"
     }
 
     dict set cache $corner $table

@@ -93,15 +93,13 @@ proc ::lofty::recipe::kit_mismatch {device {path ""}} {
     return $constants
 }
 
+# The sizes file's own rule, so that the sizer never writes a file that its readers refuse
 proc ::lofty::recipe::device {cell name model params} {
     variable state
-    foreach key {w l} {
-        if {![dict exists $params $key] || ![string is double -strict [dict get $params $key]]
-                || [dict get $params $key] <= 0} {
-            error "device $cell $name: $key must be a positive number"
-        }
-    }
-    dict set state sizes $cell $name [dict merge [dict create model $model] $params]
+    set params [dict merge [dict create model $model] $params]
+    set fault [::lofty::sizes::fault $params]
+    if {$fault ne ""} {error "device $cell $name $fault"}
+    dict set state sizes $cell $name $params
 }
 
 # A prediction at one of signoff's points, with the band that measured/predicted must lie in
@@ -114,8 +112,10 @@ proc ::lofty::recipe::predict {row point value unit band} {
     if {[llength $band] != 2 || ![string is double -strict $low] || ![string is double -strict $high]} {
         error "predict: $row band must be two numbers"
     }
-    if {$low <= 0 || $high <= $low || $high / $low >= 2.0} {
-        error "predict: $row band {$band} must be positive and narrower than a factor of two"
+
+    # Written as the legal case, so that NaN, which compares false, is refused
+    if {!($low > 0.5 && $low <= 1.0 && $high >= 1.0 && $high < 2.0 && $high < 2.0 * $low && $high > $low)} {
+        error "predict: $row band {$band} must hold 1, lie strictly between 0.5 and 2 and be narrower than a factor of two"
     }
     dict lappend state predictions [list $row $point $value $unit $low $high]
 }

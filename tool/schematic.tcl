@@ -2,10 +2,7 @@
 namespace eval ::lofty::schematic {}
 
 proc ::lofty::schematic::value {key number} {
-    if {$key eq "ng"} {
-        if {![string is integer -strict $number] || $number < 1} {error "ng must be a positive integer, not $number"}
-        return $number
-    }
+    if {$key eq "ng"} {return $number}
     return "[::lofty::size::format_number $number]u"
 }
 
@@ -20,12 +17,19 @@ proc ::lofty::schematic::rewrite {text cell devices path} {
                 && [regexp {(?:^|\s)model=} $props]} {
             if {![dict exists $devices $name]} {error "$path: device $name has no size in the sizes file"}
             set params [dict get $devices $name]
+            set fault [::lofty::sizes::fault $params]
+            if {$fault ne ""} {error "$path: $cell $name $fault"}
             regexp {(?:^|\s)model=(\S+)} $props -> model
             if {$model ne [dict get $params model]} {
                 error "$path: device $name is $model in the schematic, [dict get $params model] in the sizes file"
             }
             foreach key {w l ng} {
-                if {![dict exists $params $key]} continue
+                if {![dict exists $params $key]} {
+                    if {[regexp "(^|\\s)$key=" $props]} {
+                        error "$path: device $name has $key in the schematic but not in the sizes file"
+                    }
+                    continue
+                }
                 set written [value $key [dict get $params $key]]
                 set count [regsub "(^|\\s)$key=\\S+" $props "\\1$key=$written" props]
                 if {$count != 1} {error "$path: device $name has no single $key property"}

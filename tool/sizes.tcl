@@ -14,12 +14,35 @@ proc ::lofty::sizes::load {path} {
     dict for {cell devices} $sizes {
         if {[catch {dict size $devices}]} {error "sizes file $path: cell $cell is not a dict"}
         dict for {name params} $devices {
-            if {[catch {dict size $params}] || ![dict exists $params model]} {
-                error "sizes file $path: $cell $name has no model"
-            }
+            if {[catch {dict size $params}]} {error "sizes file $path: $cell $name is not a dict"}
+            set fault [fault $params]
+            if {$fault ne ""} {error "sizes file $path: $cell $name $fault"}
         }
     }
     return $sizes
+}
+
+# Why one device's entry cannot be written, empty when it can.
+# Lengths are bare numbers in um. A transistor must carry ng as well,
+# because a missing one would leave the schematic's old count in place.
+proc ::lofty::sizes::fault {params} {
+    if {![dict exists $params model]} {return "has no model"}
+    set required {w l}
+    if {[regexp {mos$} [dict get $params model]]} {lappend required ng}
+    foreach key $required {
+        if {![dict exists $params $key]} {return "has no $key"}
+    }
+
+    foreach key {w l} {
+        set value [dict get $params $key]
+        if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value] || !($value > 0 && $value < Inf)} {
+            return "$key is '$value', not a positive length in um"
+        }
+    }
+    if {[dict exists $params ng] && ![regexp {^[1-9][0-9]*$} [dict get $params ng]]} {
+        return "ng is '[dict get $params ng]', not a positive integer"
+    }
+    return ""
 }
 
 # Engineering value in metres, as xschem writes it (2.0u, 25.8e-6)

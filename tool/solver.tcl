@@ -1,6 +1,15 @@
 # Bisection solver for the recipes
 
-namespace eval ::lofty {}
+namespace eval ::lofty {
+    variable residual_limit 1e-6
+}
+
+# Tcl takes Inf, NaN and an overflow such as 1e400 for doubles
+proc ::lofty::is_finite {value} {
+    if {![string is double -strict $value]} {return 0}
+    if {[catch {expr {abs(double($value)) <= 1.7976931348623157e308}} finite]} {return 0}
+    return $finite
+}
 
 # The script runs in the frame that called solve, so a recipe's own procedures resolve
 proc ::lofty::solve_value {name script x} {
@@ -9,13 +18,14 @@ proc ::lofty::solve_value {name script x} {
     } on error message {
         error "equation $name at $x: $message"
     }
-    if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
-        error "equation $name at $x: '$value' is not a number"
+    if {![is_finite $value]} {
+        error "equation $name at $x: '$value' is not a finite number"
     }
     return $value
 }
 
 proc ::lofty::solve {name script lo hi args} {
+    variable residual_limit
     set tolerance 0.0
     foreach {option value} $args {
         if {$option ne "-tolerance" || [llength $args] % 2} {
@@ -27,8 +37,8 @@ proc ::lofty::solve {name script lo hi args} {
         set tolerance $value
     }
     foreach end [list $lo $hi] {
-        if {![string is double -strict $end] || [string match -nocase *nan* $end]} {
-            error "equation $name: bracket end '$end' is not a number"
+        if {![is_finite $end]} {
+            error "equation $name: bracket end '$end' is not a finite number"
         }
     }
     if {$lo > $hi} {lassign [list $hi $lo] lo hi}
@@ -40,6 +50,8 @@ proc ::lofty::solve {name script lo hi args} {
     if {($low < 0) == ($high < 0)} {
         error "equation $name has no sign change on \[$lo, $hi\]: $low at $lo, $high at $hi"
     }
+    set ends [list $low $high]
+    set width [expr {$hi - $lo}]
 
     for {set step 0} {$step < 60 && $hi - $lo >= $tolerance} {incr step} {
         set middle [expr {($lo + $hi) / 2.0}]
@@ -50,7 +62,33 @@ proc ::lofty::solve {name script lo hi args} {
             set low $value
         } else {
             set hi $middle
+            set high $value
         }
     }
-    return [expr {($lo + $hi) / 2.0}]
+
+    # Bisection closes in on a step or a pole as readily as on a root. To tell them
+    # apart, the last bracket is halved on until its ends are neighbouring doubles,
+    # where a continuous function is within rounding of zero while a step keeps its
+    # jump and a pole grows. The answer itself stays the one of the tolerance.
+    set root [expr {($lo + $hi) / 2.0}]
+    while 1 {
+        set middle [expr {($lo + $hi) / 2.0}]
+        if {$middle <= $lo || $middle >= $hi} break
+        set value [solve_value $name $script $middle]
+        if {$value == 0} {return $root}
+        if {($value < 0) == ($low < 0)} {
+            set lo $middle
+            set low $value
+        } else {
+            set hi $middle
+            set high $value
+        }
+    }
+    lassign $ends first last
+    set allowed [expr {$residual_limit * max(abs($first), abs($last))}]
+    if {min(abs($low), abs($high)) > $allowed} {
+        error "equation $name: no root at $root, the function jumps from $low at $lo to $high at $hi\
+                (more than [format %.3g $allowed], a millionth of the larger end value)"
+    }
+    return $root
 }
