@@ -208,7 +208,7 @@ test recipe-eval-3 {a missing recipe is an error} -body {
 # The command line, on copies so that nothing committed is touched
 proc size_run {recipe args} {
     file mkdir $::scratch/recipes $::scratch/out
-    foreach name {small unmet garbled own} {file copy -force $::cases/$name.tcl $::scratch/recipes/$name.tcl}
+    foreach name {small unmet garbled own band_above step} {file copy -force $::cases/$name.tcl $::scratch/recipes/$name.tcl}
     file copy -force spec/lfc.tcl $::scratch/small.spec.tcl
     set status [catch {exec tclsh bin/lofty-pulse size $recipe -recipes $::scratch/recipes \
             -spec $::scratch/specs -out $::scratch/out {*}$args 2>@1} output]
@@ -216,7 +216,7 @@ proc size_run {recipe args} {
     list $status $output
 }
 file mkdir $scratch/specs
-foreach name {small unmet garbled own} {file copy -force spec/lfc.tcl $scratch/specs/$name.tcl}
+foreach name {small unmet garbled own band_above step} {file copy -force spec/lfc.tcl $scratch/specs/$name.tcl}
 
 # The test recipes have no signoff configuration of their own
 set config $cases/config.toml
@@ -246,6 +246,16 @@ test recipe-cli-3 {a garbled recipe writes nothing and leaves older files} -body
     close $handle
     list $status [string match "*error: recipe*" $output] $kept [file exists $scratch/out/garbled.predicted.tsv]
 } -result {1 1 {set sizes {kept {}}} 0}
+
+test recipe-cli-band {a band of 1.5 to 2.5 stops the sizer with one line and writes nothing} -body {
+    lassign [size_run band_above -config $config] status output
+    list $status [lindex [split $output \n] end] [file exists $scratch/out/band_above.predicted.tsv]
+} -result {1 {lofty-pulse size: error: recipe build/tests/recipe/recipes/band_above.tcl: predict: leakage band {1.5 2.5} must hold 1, lie strictly between 0.5 and 2 and be narrower than a factor of two} 0}
+
+test recipe-cli-step {an equation with a step instead of a root stops the sizer with one line and writes nothing} -body {
+    lassign [size_run step -config $config] status output
+    list $status [lindex [split $output \n] end] [file exists $scratch/out/step.sizes.tcl]
+} -result {1 {lofty-pulse size: error: recipe build/tests/recipe/recipes/step.tcl: equation step: no root at 1.2999999999999998, the function jumps from -1.0 at 1.2999999999999998 to 1.0 at 1.3 (more than 1e-06, a millionth of the larger end value)} 0}
 
 test recipe-cli-4 {a missing spec dict is one error line} -body {
     lassign [size_run nospec -config $config] status output

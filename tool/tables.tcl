@@ -322,7 +322,7 @@ proc ::lofty::tables::read_run {folder entries options} {
 
 # Table
 
-# Checksum of the builder and its deck template; a table from an older builder is refused
+# Checksum of the builder and its deck template, which a table must match when it is loaded
 proc ::lofty::tables::builder {} {
     variable here
     variable template
