@@ -43,7 +43,8 @@ ifneq ($(.SHELLSTATUS),0)
 $(error $(KIT_LABEL))
 endif
 ifneq ($(KIT_LABEL),$(shell cat $(KIT_STAMP) 2>/dev/null))
-$(shell mkdir -p $(dir $(KIT_STAMP)) && tclsh bin/lofty-pulse kit > $(KIT_STAMP) 2>&1)
+$(shell mkdir -p $(dir $(KIT_STAMP)))
+$(file >$(KIT_STAMP),$(KIT_LABEL))
 endif
 
 $(TABLES) &: tool/tables.tcl tool/templates/tables.sp $(KIT_STAMP)

@@ -8,18 +8,18 @@ proc ::runner::parse_misses {text {path tests/misses}} {
         incr number
         set line [string trim $line]
         if {$line eq "" || [string match #* $line]} continue
-        set words $line
         set match glob
-        if {[string is list $words] && [lindex $words 1] eq "-regexp"} {
-            set match regexp
-            set words [lreplace $words 1 1]
-        }
-        if {![string is list $words] || [llength $words] != 3} {
-            error "$path line $number: unreadable, want {test ?-regexp? expected reason}: '$line'"
+        set words {}
+        if {[string is list $line]} {
+            set words $line
+            if {[lindex $words 1] eq "-regexp"} {
+                set match regexp
+                set words [lreplace $words 1 1]
+            }
         }
         lassign $words test expected reason
-        if {![regexp {^\S+$} $test] || [string trim $expected] eq "" || [string trim $reason] eq ""
-                || ($match eq "regexp" && [catch {regexp -- $expected ""}])} {
+        if {[llength $words] != 3 || ![regexp {^\S+$} $test] || [string trim $expected] eq ""
+                || [string trim $reason] eq "" || ($match eq "regexp" && [catch {regexp -- $expected ""}])} {
             error "$path line $number: unreadable, want {test ?-regexp? expected reason}: '$line'"
         }
         if {[dict exists $listed $test]} {

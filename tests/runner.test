@@ -75,7 +75,7 @@ test runner-6 {a listed test that errors when ngspice crashes fails the run} -bo
     list $code [pick $lines "*another way*"] [lrange $lines end-2 end]
 } -result [list 1 [lmap test {10 11 12} {
     string cat "lookup_ngspice.test: FAILED lookup_ngspice-$test in another way than listed: Test generated error;\
-        Return code was: 1 (ngspice failed in /work/main/build/tests/lookup_ngspice/ss_125_sg13_hv_pmos:\
+        Return code was: 1 (ngspice failed in build/tests/lookup_ngspice/ss_125_sg13_hv_pmos:\
         child killed: segmentation violation)"
 }] [list "unexpected failures: lookup_ngspice-10, lookup_ngspice-11, lookup_ngspice-12" \
     "listed misses that failed as listed: 10 (tests/misses)" "unit: 7 passed, 3 failed"]]

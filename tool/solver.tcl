@@ -51,31 +51,20 @@ proc ::lofty::solve {name script lo hi args} {
         error "equation $name has no sign change on \[$lo, $hi\]: $low at $lo, $high at $hi"
     }
     set ends [list $low $high]
-    set width [expr {$hi - $lo}]
-
-    for {set step 0} {$step < 60 && $hi - $lo >= $tolerance} {incr step} {
-        set middle [expr {($lo + $hi) / 2.0}]
-        set value [solve_value $name $script $middle]
-        if {$value == 0} {return $middle}
-        if {($value < 0) == ($low < 0)} {
-            set lo $middle
-            set low $value
-        } else {
-            set hi $middle
-            set high $value
-        }
-    }
 
     # Bisection closes in on a step or a pole as readily as on a root. To tell them
-    # apart, the last bracket is halved on until its ends are neighbouring doubles,
-    # where a continuous function is within rounding of zero while a step keeps its
-    # jump and a pole grows. The answer itself stays the one of the tolerance.
-    set root [expr {($lo + $hi) / 2.0}]
-    while 1 {
+    # apart, the bracket is halved on past the answer until its ends are neighbouring
+    # doubles, where a continuous function is within rounding of zero while a step
+    # keeps its jump and a pole grows. The answer stays the one of the tolerance.
+    set root ""
+    for {set step 0} 1 {incr step} {
+        if {$root eq "" && ($step >= 60 || $hi - $lo < $tolerance)} {
+            set root [expr {($lo + $hi) / 2.0}]
+        }
         set middle [expr {($lo + $hi) / 2.0}]
-        if {$middle <= $lo || $middle >= $hi} break
+        if {$root ne "" && ($middle <= $lo || $middle >= $hi)} break
         set value [solve_value $name $script $middle]
-        if {$value == 0} {return $root}
+        if {$value == 0} {return [expr {$root eq "" ? $middle : $root}]}
         if {($value < 0) == ($low < 0)} {
             set lo $middle
             set low $value
