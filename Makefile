@@ -10,8 +10,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # xschem wants a writable ~/.xschem, so it gets a home of its own under build/
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 
-DRAWN := lfc_integrator lfc_comparator
-SCHEMATICS := lfc_integrator lfc_comparator
+DRAWN := lfc_integrator lfc_comparator lfc_clockgen lfc_control
+SCHEMATICS := lfc_integrator lfc_comparator lfc_clockgen lfc_control lfc_converter
 
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 GDS := $(DRAWN:%=build/gds/%.gds)

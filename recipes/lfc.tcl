@@ -362,3 +362,215 @@ foreach {name model} {MCA pmos MCB pmos MXA nmos MXB nmos} {
 foreach cap {CNOR CLB CS CA CB CQA CQB CTB CDA CTR CAB CQQ} {
     device lfc_comparator $cap cap_cmim {w 8 l 8}
 }
+
+# Clock generator
+#
+# Two NOR gates make PHI1 = NOR(clkb, d2) and PHI2 = NOR(CLK, d1), where d1 and d2 are
+# the phases delayed through an rppd and a MIM. A phase falls at once with its clock
+# input, and the other phase rises only when the delayed copy has decayed to the NOR's
+# switching threshold, so both gaps are the same sequence in mirrored gates:
+#
+#   gap = (R + R_on) C_d ln(VDD / V_sw) + t_rise
+#
+# R_on is the NOR's NMOS that pulls the falling phase low, C_d the MIM plus the gates of
+# the other NOR, V_sw the threshold of the delayed input with the clock input low, and
+# t_rise the time for the gate to lift the phase's load to VDD/2 once the threshold is
+# passed. rppd varies by 10 % and the MIM by 10 % over the passives'
+# corners, against a factor of two or more for a gate delay, so the RC part carries
+# the gap. The resistor is drawn at its least width.
+set gap_min 20e-9
+set gap_max 50e-9
+set gap_aim [expr {sqrt($gap_min * $gap_max)}]
+set w_res 0.5
+set side_delay 26.0
+set nor_p {w 2 l 0.4 ng 1}
+set nor_n {w 0.5 l 0.45 ng 1}
+set rsh {typ 260.0 bcs 234.0 wcs 286.0}
+set cap_scale {typ 1.0 bcs 0.9 wcs 1.1}
+
+# Load of one phase: the comparator's enable gate (MEP and MEN) and the other NOR's
+# clock-side input of this generator, plus wiring
+set c_phase_wire 20e-15
+
+proc corner_passives {spec corner} {
+    set entry [dict get $spec corners $corner]
+    list [expr {[dict exists $entry res] ? [dict get $entry res] : "typ"}] \
+            [expr {[dict exists $entry cap] ? [dict get $entry cap] : "typ"}]
+}
+
+# Switching threshold of a NOR input with the other input low: the NMOS against the two
+# PMOS in series, the lower one with its source at x and its bulk at VDD
+proc stack_current {table vdd nor_p v} {
+    set l [dict get $nor_p l]
+    set w [dict get $nor_p w]
+    set out [expr {$vdd / 2.0}]
+    set equation [list apply [list {table vdd l w out v x} {
+        set upper [by_vgs sg13_hv_pmos $table $l [expr {max($vdd - $x, 0.05)}] 0 $vdd]
+        set lower [by_vgs sg13_hv_pmos $table $l [expr {max($x - $out, 0.05)}] [expr {$vdd - $x}] [expr {$x - $v}]]
+        expr {[dict get $upper id_w] - [dict get $lower id_w]}
+    } [namespace current]] $table $vdd $l $w $out $v]
+    set x [solve stack_node $equation [expr {max($out + 0.05, $vdd - 1.5)}] [expr {$vdd - 0.05}] -tolerance 1e-5]
+    set lower [by_vgs sg13_hv_pmos $table $l [expr {$x - $out}] [expr {$vdd - $x}] [expr {$x - $v}]]
+    expr {[dict get $lower id_w] * $w}
+}
+
+proc nor_threshold {table vdd nor_p nor_n} {
+    set equation [list apply [list {table vdd nor_p nor_n v} {
+        set n [by_vgs sg13_hv_nmos $table [dict get $nor_n l] [expr {$vdd / 2.0}] 0 $v]
+        expr {[dict get $n id_w] * [dict get $nor_n w] - [stack_current $table $vdd $nor_p $v]}
+    } [namespace current]] $table $vdd $nor_p $nor_n]
+    solve nor_threshold $equation 0.8 [expr {$vdd / 2.0}] -tolerance 1e-5
+}
+
+proc gap_estimate {spec corner r_per_um l_res side nor_p nor_n c_phase_wire rsh cap_scale w_res} {
+    set table [table_corner $corner]
+    set vdd [dict get $spec corners $corner vdd]
+    lassign [corner_passives $spec $corner] res cap
+    set r [expr {[dict get $rsh $res] * $l_res / ($w_res + 0.006) + 70.0 / $w_res}]
+    set nmos_on [by_vgs sg13_hv_nmos $table [dict get $nor_n l] 0.05 0 $vdd]
+    set r_on [expr {0.05 / ([dict get $nmos_on id_w] * [dict get $nor_n w])}]
+    set v_sw [nor_threshold $table $vdd $nor_p $nor_n]
+    set gate_p [by_vgs sg13_hv_pmos $table [dict get $nor_p l] [expr {$vdd / 2.0}] 0 [expr {$vdd - $v_sw}]]
+    set gate_n [by_vgs sg13_hv_nmos $table [dict get $nor_n l] [expr {$vdd / 2.0}] 0 $v_sw]
+    set c_gates [expr {[dict get $gate_p cgg_w] * [dict get $nor_p w] + [dict get $gate_n cgg_w] * [dict get $nor_n w]}]
+    set c_d [expr {[dict get $cap_scale $cap] * [mim_unit $side] + $c_gates}]
+    set rc_part [expr {($r + $r_on) * $c_d * log($vdd / $v_sw)}]
+
+    # the comparator's MEP (2/0.4) and MEN (1/0.45) and this generator's other NOR input
+    set enable_p [by_vgs sg13_hv_pmos $table 0.4 [expr {$vdd / 2.0}] 0 [expr {$vdd / 2.0}]]
+    set enable_n [by_vgs sg13_hv_nmos $table 0.45 [expr {$vdd / 2.0}] 0 [expr {$vdd / 2.0}]]
+    set c_phase [expr {[dict get $enable_p cgg_w] * (2.0 + [dict get $nor_p w])
+            + [dict get $enable_n cgg_w] * (1.0 + [dict get $nor_n w]) + $c_phase_wire}]
+
+    # Past the threshold the net current into the phase grows as G S t, with G the summed
+    # transconductance of the NMOS and the stack and S the slope of the delayed input,
+    # so the phase reaches VDD/2 after sqrt(2 C VDD/2 / (G S))
+    set n_sw [by_vgs sg13_hv_nmos $table [dict get $nor_n l] [expr {$vdd / 2.0}] 0 $v_sw]
+    set step 0.01
+    set g_stack [expr {([stack_current $table $vdd $nor_p [expr {$v_sw - $step}]]
+            - [stack_current $table $vdd $nor_p [expr {$v_sw + $step}]]) / (2.0 * $step)}]
+    set g_sum [expr {[dict get $n_sw gm_id] * [dict get $n_sw id_w] * [dict get $nor_n w] + $g_stack}]
+    set slope [expr {$v_sw / (($r + $r_on) * $c_d)}]
+    set t_rise [expr {sqrt(2.0 * $c_phase * $vdd / 2.0 / ($g_sum * $slope))}]
+    dict create gap [expr {$rc_part + $t_rise}] r $r r_on $r_on c_d $c_d v_sw $v_sw t_rise $t_rise
+}
+
+# Resistor length for the aimed gap at tt, by bisection on the estimate
+set gap_equation [list apply [list {spec nor_p nor_n c_phase_wire rsh cap_scale w_res side aim l_res} {
+    expr {[dict get [gap_estimate $spec tt 0 $l_res $side $nor_p $nor_n $c_phase_wire $rsh $cap_scale $w_res] gap] - $aim}
+} [namespace current]] $spec $nor_p $nor_n $c_phase_wire $rsh $cap_scale $w_res $side_delay $gap_aim]
+set l_res [solve gap_length $gap_equation 5.0 200.0 -tolerance 1e-3]
+set l_res [expr {round($l_res * 2.0) / 2.0}]
+
+set gaps {}
+foreach corner $ci_corners {
+    set estimate [gap_estimate $spec $corner 0 $l_res $side_delay $nor_p $nor_n $c_phase_wire $rsh $cap_scale $w_res]
+    set gap [dict get $estimate gap]
+    dict set gaps $corner $gap
+    note [format "clock generator at %s: R %.1f kohm + %.1f kohm, C %.0f fF, threshold %.2f V, rise %.1f ns, gap %.1f ns" \
+            $corner [expr {[dict get $estimate r] / 1e3}] [expr {[dict get $estimate r_on] / 1e3}] \
+            [expr {[dict get $estimate c_d] * 1e15}] [dict get $estimate v_sw] [expr {[dict get $estimate t_rise] * 1e9}] \
+            [expr {$gap * 1e9}]]
+
+    # both gaps, after PHI1 and after PHI2, in the order that the bench prints them
+    foreach edge {1 2} {
+        predict gap $corner [expr {$gap * 1e9}] ns {0.8 1.25}
+    }
+    if {$gap < $gap_min || $gap > $gap_max} {
+        unmet gap [format "gap %.1f ns at %s" [expr {$gap * 1e9}] $corner]
+    }
+}
+
+device lfc_clockgen MIP sg13_hv_pmos {w 1 l 0.4 ng 1}
+device lfc_clockgen MIN sg13_hv_nmos {w 0.5 l 0.45 ng 1}
+foreach name {MA1 MA2 MB1 MB2} {
+    device lfc_clockgen $name sg13_hv_pmos $nor_p
+}
+foreach name {MA3 MA4 MB3 MB4} {
+    device lfc_clockgen $name sg13_hv_nmos $nor_n
+}
+foreach name {R1 R2} {
+    device lfc_clockgen $name rppd [list w $w_res l $l_res]
+}
+foreach name {C1 C2} {
+    device lfc_clockgen $name cap_cmim [list w $side_delay l $side_delay]
+}
+
+# Control: reset driver and divider
+#
+# TRIP drives RSTB through one inverter and RST through two. They close the switch and
+# clock the divider, whose master and slave are clocked inverters. The master holds
+# only while TRIP is high, one phase at most, so it needs no keeper. The slave holds
+# for a whole conversion, up to 1 ms at 5 nA, and has a weak keeper. Driving the
+# clocked devices from the two inverters, not from TRIP itself, keeps the overlap of
+# master and slave to one inverter delay when TRIP has a slow edge.
+#
+# Each inverter's delay to VDD/2 is its load times VDD/2 over the saturation current
+# of the device that pulls. The switch is closed once RST has risen, two delays after
+# TRIP, which must stay within 20 ns at the slow corner.
+set reset_limit 20e-9
+set driver_p {w 2 l 0.4 ng 1}
+set driver_n {w 1 l 0.45 ng 1}
+set logic_p {w 1 l 0.4 ng 1}
+set logic_n {w 0.5 l 0.45 ng 1}
+set keeper_p {w 0.5 l 3 ng 1}
+set keeper_n {w 0.5 l 3 ng 1}
+set c_control_wire 10e-15
+
+proc gate_cap {table vdd model params} {
+    expr {[dict get [by_vgs $model $table [dict get $params l] [expr {$vdd / 2.0}] 0 [expr {$vdd / 2.0}]] cgg_w]
+            * [dict get $params w]}
+}
+
+proc pull_current {table vdd model params} {
+    expr {[dict get [by_vgs $model $table [dict get $params l] [expr {$vdd / 2.0}] 0 $vdd] id_w] * [dict get $params w]}
+}
+
+set switch_n [dict get [get sizes] lfc_integrator MN]
+set switch_p [dict get [get sizes] lfc_integrator MP]
+set reset_delays {}
+foreach corner $ci_corners {
+    set table [table_corner $corner]
+    set vdd [dict get $spec corners $corner vdd]
+
+    # RSTB drives the switch's PMOS, the RST inverter and one clocked device of each latch
+    set c_rstb [expr {[gate_cap $table $vdd sg13_hv_pmos $switch_p] + [gate_cap $table $vdd sg13_hv_pmos $driver_p]
+            + [gate_cap $table $vdd sg13_hv_nmos $driver_n] + [gate_cap $table $vdd sg13_hv_nmos $logic_n]
+            + [gate_cap $table $vdd sg13_hv_pmos $logic_p] + $c_control_wire}]
+    set c_rst [expr {[gate_cap $table $vdd sg13_hv_nmos $switch_n] + [gate_cap $table $vdd sg13_hv_pmos $logic_p]
+            + [gate_cap $table $vdd sg13_hv_nmos $logic_n] + $c_control_wire}]
+    set t_rstb [expr {$c_rstb * $vdd / 2.0 / [pull_current $table $vdd sg13_hv_nmos $driver_n]}]
+    set t_rst [expr {$c_rst * $vdd / 2.0 / [pull_current $table $vdd sg13_hv_pmos $driver_p]}]
+    set delay [expr {$t_rstb + $t_rst}]
+    dict set reset_delays $corner $delay
+    note [format "reset driver at %s: RSTB %.2f ns (%.0f fF), RST %.2f ns (%.0f fF), switch closed %.2f ns after TRIP" \
+            $corner [expr {$t_rstb * 1e9}] [expr {$c_rstb * 1e15}] [expr {$t_rst * 1e9}] [expr {$c_rst * 1e15}] \
+            [expr {$delay * 1e9}]]
+}
+lassign [worst $reset_delays max] corner delay
+if {$delay > $reset_limit} {
+    unmet resets [format "the switch closes %.1f ns after TRIP at %s, against 20 ns" [expr {$delay * 1e9}] $corner]
+}
+
+# One RST pulse and one toggle of OUT per conversion, at each current and corner of the
+# row, as long as TRIP returns to zero in every gap and the divider does not race
+set resets_row [dict get $spec rows resets]
+foreach corner $ci_corners {
+    foreach current [dict get $resets_row at iph] {
+        foreach count {pulses toggles} {
+            predict resets "$corner iph=$current" 1.0 {per conversion} {0.9 1.1}
+        }
+    }
+}
+
+foreach {name params} [list MD1P $driver_p MD1N $driver_n MD2P $driver_p MD2N $driver_n] {
+    device lfc_control $name sg13_hv_[expr {[string index $name end] eq "P" ? "pmos" : "nmos"}] $params
+}
+foreach name {MM1 MM2 MS1 MS2 MOP} {
+    device lfc_control $name sg13_hv_pmos $logic_p
+}
+foreach name {MM3 MM4 MS3 MS4 MON} {
+    device lfc_control $name sg13_hv_nmos $logic_n
+}
+device lfc_control MKP sg13_hv_pmos $keeper_p
+device lfc_control MKN sg13_hv_nmos $keeper_n
