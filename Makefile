@@ -83,7 +83,7 @@ layout: $(GDS)
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
-	cd $(@D) && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --tcl 'set top_is_subckt 1' \
+	cd $(@D) && HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --tcl 'set top_is_subckt 1' \
 		--rcfile $(XSCHEMRC) -o . $(CURDIR)/$< > xschem.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "netlist: no .subckt $* in $@"; exit 1; }
 
@@ -94,6 +94,9 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl tool/sizes.tcl design/lfc.sizes.
 	@test -s $@ || { echo "layout: Magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
 
 build/gds/lfc_comparator.gds: build/netlist/lfc_comparator.spice
+
+# The converter's netlist holds its cells' subcircuits as well
+build/netlist/lfc_converter.spice: $(wildcard xschem/*.sym) $(filter-out xschem/lfc_converter.sch,$(wildcard xschem/*.sch))
 
 check-spec:
 	tclsh tool/check_spec.tcl spec/lfc.tcl signoff/lfc.limits.toml signoff/lfc_full.limits.toml

@@ -11,8 +11,8 @@ set sizes {
         MA4 {model sg13_hv_nmos w 0.5 l 0.45 ng 1}
         MB3 {model sg13_hv_nmos w 0.5 l 0.45 ng 1}
         MB4 {model sg13_hv_nmos w 0.5 l 0.45 ng 1}
-        R1 {model rppd w 0.5 l 68.5}
-        R2 {model rppd w 0.5 l 68.5}
+        R1 {model rppd w 0.5 l 54.5}
+        R2 {model rppd w 0.5 l 54.5}
         C1 {model cap_cmim w 26 l 26}
         C2 {model cap_cmim w 26 l 26}
     }

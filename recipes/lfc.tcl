@@ -380,7 +380,9 @@ foreach cap {CNOR CLB CS CA CB CQA CQB CTB CDA CTR CAB CQQ} {
 # the gap. The resistor is drawn at its least width.
 set gap_min 20e-9
 set gap_max 50e-9
-set gap_aim [expr {sqrt($gap_min * $gap_max)}]
+# The aim at tt sits below the range's geometric centre (31.6 ns), because the estimate
+# runs several percent short at the slow corner, where the gap is longest
+set gap_aim 30e-9
 set w_res 0.5
 set side_delay 26.0
 set nor_p {w 2 l 0.4 ng 1}
@@ -443,15 +445,18 @@ proc gap_estimate {spec corner r_per_um l_res side nor_p nor_n c_phase_wire rsh 
             + [dict get $enable_n cgg_w] * (1.0 + [dict get $nor_n w]) + $c_phase_wire}]
 
     # Past the threshold the net current into the phase grows as G S t, with G the summed
-    # transconductance of the NMOS and the stack and S the slope of the delayed input,
-    # so the phase reaches VDD/2 after sqrt(2 C VDD/2 / (G S))
+    # transconductance of the NMOS and the stack and S the slope of the delayed input.
+    # The phase also feeds its own delay resistor, about VDD/4 over R on the way to VDD/2,
+    # so it reaches VDD/2 when G S t^2 / 2 - I_R t = C VDD/2
     set n_sw [by_vgs sg13_hv_nmos $table [dict get $nor_n l] [expr {$vdd / 2.0}] 0 $v_sw]
     set step 0.01
     set g_stack [expr {([stack_current $table $vdd $nor_p [expr {$v_sw - $step}]]
             - [stack_current $table $vdd $nor_p [expr {$v_sw + $step}]]) / (2.0 * $step)}]
     set g_sum [expr {[dict get $n_sw gm_id] * [dict get $n_sw id_w] * [dict get $nor_n w] + $g_stack}]
     set slope [expr {$v_sw / (($r + $r_on) * $c_d)}]
-    set t_rise [expr {sqrt(2.0 * $c_phase * $vdd / 2.0 / ($g_sum * $slope))}]
+    set i_res [expr {$vdd / 4.0 / $r}]
+    set rate [expr {$g_sum * $slope}]
+    set t_rise [expr {($i_res + sqrt($i_res * $i_res + 2.0 * $rate * $c_phase * $vdd / 2.0)) / $rate}]
     dict create gap [expr {$rc_part + $t_rise}] r $r r_on $r_on c_d $c_d v_sw $v_sw t_rise $t_rise
 }
 

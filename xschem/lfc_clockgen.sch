@@ -63,10 +63,10 @@ C {devices/lab_pin.sym} 480 -590 0 0 {name=l37 sig_type=std_logic lab=PHI2}
 C {devices/lab_pin.sym} 440 -560 0 0 {name=l38 sig_type=std_logic lab=d1}
 C {devices/lab_pin.sym} 480 -530 0 0 {name=l39 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 -560 0 0 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 620 -560 0 0 {name=R1 w=0.5u l=68.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 -560 0 0 {name=R1 w=0.5u l=54.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 620 -590 0 0 {name=l41 sig_type=std_logic lab=PHI1}
 C {devices/lab_pin.sym} 620 -530 0 0 {name=l42 sig_type=std_logic lab=d1}
-C {sg13g2_pr/rppd.sym} 780 -560 0 0 {name=R2 w=0.5u l=68.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 780 -560 0 0 {name=R2 w=0.5u l=54.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 780 -590 0 0 {name=l43 sig_type=std_logic lab=PHI2}
 C {devices/lab_pin.sym} 780 -530 0 0 {name=l44 sig_type=std_logic lab=d2}
 C {sg13g2_pr/cap_cmim.sym} 940 -560 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}

@@ -1,0 +1,28 @@
+* lfc_clockgen non-overlap gaps, with the comparator's enable inputs as the load
+xdut clk phi1 phi2 vdd 0 lfc_clockgen
+xload vth vth phi1 phi2 ibias trip vdd 0 lfc_comparator
+vvdd vdd 0 {vdd}
+vth vth 0 {vthresh}
+ib ibias 0 1u
+ctrip trip 0 20f
+vclk clk 0 pulse(0 {vdd} 10n 5n 5n 495n 1u)
+.csparam half={vdd/2}
+
+* The third clock period is measured, after the delay capacitors have settled from the
+* operating point. Each gap runs from the falling phase to the rising one at VDD/2.
+.control
+set num_threads=1
+save v(phi1) v(phi2)
+tran 1u 3.6u
+meas tran phi2_fall when v(phi2)=half fall=1 td=2u
+meas tran phi1_rise when v(phi1)=half rise=1 td=2u
+meas tran phi1_fall when v(phi1)=half fall=1 td=2u
+meas tran phi2_rise when v(phi2)=half rise=1 td=2.5u
+let after_phi1 = (phi2_rise - phi1_fall) * 1e9
+let after_phi2 = (phi1_rise - phi2_fall) * 1e9
+let gap_ns = after_phi1
+print gap_ns
+let gap_ns = after_phi2
+print gap_ns
+.endc
+.end
