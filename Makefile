@@ -92,8 +92,13 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl tool/sizes.tcl design/lfc.sizes.
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout: Magic wrote no $@ (see build/layout/$*.log)"; exit 1; }
+	$(GDS_AFTER_MAGIC)
 
 build/gds/lfc_comparator.gds: build/netlist/lfc_comparator.spice
+
+# Magic leaves EXTBlock (111/0) off its rppd bodies, and without it no reader of the GDS finds the resistors
+build/gds/lfc_clockgen.gds: layout/extblock.py
+build/gds/lfc_clockgen.gds: GDS_AFTER_MAGIC = $(PYTHON_EXE) layout/extblock.py $@ || { rm -f $@; exit 1; }
 
 # The converter's netlist holds its cells' subcircuits as well
 build/netlist/lfc_converter.spice: $(wildcard xschem/*.sym) $(filter-out xschem/lfc_converter.sch,$(wildcard xschem/*.sch))
@@ -148,12 +153,21 @@ COST_RUNS := offset_ramp,netlist,66 offset_ramp,extracted,66 offset,netlist,10.4
 	cost_proxy,extracted,66
 SPICE_OPTIONS = $(shell sed -n 's/^options = "\(.*\)"$$/\1/p' signoff/lfc.toml)
 
-build/extracted/lfc_comparator.spice: build/netlist/lfc_comparator.spice build/gds/lfc_comparator.gds
+build/extracted/%.spice: build/netlist/%.spice build/gds/%.gds
 	@mkdir -p build/study
-	@signoff extract signoff/lfc.toml lfc_comparator > build/study/extract.log 2>&1 \
-		|| { echo "study: extraction of lfc_comparator failed (see build/study/extract.log)"; exit 1; }
+	@signoff extract signoff/lfc.toml $* > build/study/extract_$*.log 2>&1 \
+		|| { echo "study: extraction of $* failed (see build/study/extract_$*.log)"; exit 1; }
 
-study-cost: build/extracted/lfc_comparator.spice
+# The converter as the sign-off simulates it before its own layout: the schematic's top
+# level over the four extracted cells
+CONVERTER_CELLS := lfc_integrator lfc_comparator lfc_clockgen lfc_control
+
+build/study/lfc_converter.spice: build/netlist/lfc_converter.spice $(CONVERTER_CELLS:%=build/extracted/%.spice)
+	@mkdir -p $(@D)
+	@{ awk '/^\.subckt lfc_converter /,/^\.ends/' $<; cat $(CONVERTER_CELLS:%=build/extracted/%.spice); } > $@
+	@grep -q '^\.subckt lfc_converter ' $@ || { echo "study: no lfc_converter subcircuit in $<"; exit 1; }
+
+study-cost: build/extracted/lfc_comparator.spice build/study/lfc_converter.spice
 	@[ -n "$(SPICE_OPTIONS)" ] || { echo "study-cost: no [spice] options in signoff/lfc.toml"; exit 1; }
 	@echo "study-cost: options $(SPICE_OPTIONS)"
 	@for run in $(COST_RUNS); do \
@@ -165,6 +179,14 @@ study-cost: build/extracted/lfc_comparator.spice
 			$$dir/cpu.txt; \
 		grep -h '^offset_mv\|^gap_ns' $$dir/run.log || true; \
 	done
+	@dir=build/study/cost/cost_converter; \
+	tool/study.sh -o "$(SPICE_OPTIONS)" $$dir benches/cost_converter.sp build/study/lfc_converter.spice tt 3.3 27 || exit 1; \
+	points=$$(awk '/^points =/ {print $$3}' $$dir/run.log); \
+	[ -n "$$points" ] || { echo "study-cost: no time points in $$dir/run.log"; exit 1; }; \
+	devices=$$(grep -ci '^x.* sg13_hv_[np]mos ' build/study/lfc_converter.spice); \
+	awk -v points=$$points -v devices=$$devices '{ cpu = $$1 + $$2; \
+		printf "%-26s CPU %6.1f s for 100 periods, %5.0f ms a period, %d transistors, %.0f time points a period\n", \
+			"converter, extracted cells", cpu, cpu * 10, devices, points / 100 }' $$dir/cpu.txt
 
 # Decision delay of the extracted comparator at the slow corner for two input steps; the
 # difference over ln 10 is the latch's regeneration time constant

@@ -14,6 +14,12 @@ cout out 0 20f
 * diverge. The pacer drives only its own resistor.
 vpace pace 0 pulse(0 1 8n 2n 2n 496n 500n)
 rpace pace 0 1k
+
+* The phases rise 20 to 45 ns after a clock edge, inside the clock generator, where no
+* source sets a breakpoint. A second pacer puts breakpoints 15, 25, 35 and 45 ns after
+* every clock edge, so that the step across a rising phase and the decision stays short.
+vpace2 pace2 0 pulse(0 1 25n 10n 10n 10n 500n)
+rpace2 pace2 0 1k
 .param iph=100n
 .csparam half={vdd/2} threshold={vthresh}
 

@@ -77,6 +77,8 @@ set sizes {
         MON {model sg13_hv_nmos w 0.5 l 0.45 ng 1}
         MKP {model sg13_hv_pmos w 0.5 l 3 ng 1}
         MKN {model sg13_hv_nmos w 0.5 l 3 ng 1}
+        CM {model cap_cmim w 8 l 8}
+        CS {model cap_cmim w 8 l 8}
     }
     lfc_integrator {
         C1 {model cap_cmim w 25.77 l 25.77}

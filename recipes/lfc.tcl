@@ -579,3 +579,10 @@ foreach name {MM3 MM4 MS3 MS4 MON} {
 }
 device lfc_control MKP sg13_hv_pmos $keeper_p
 device lfc_control MKN sg13_hv_nmos $keeper_n
+
+# About 97 fF of MIM on the master's and slave's nodes. With only their few fF, the
+# converter's transient accepted steps in which the divider's loop jumped to its other
+# state as TRIP rose, and OUT toggled twice in some conversions.
+foreach cap {CM CS} {
+    device lfc_control $cap cap_cmim {w 8 l 8}
+}

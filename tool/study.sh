@@ -24,6 +24,7 @@ cp "$netlist" "$dir/cells.spice"
 {
     echo ".lib $models/cornerMOShv.lib mos_$process"
     echo ".lib $models/cornerCAP.lib cap_typ"
+    echo ".lib $models/cornerRES.lib res_typ"
     [ -z "$options" ] || echo ".option $options"
     echo ".temp $temp"
     echo ".param vdd=$vdd vreset=2.0 vthresh=1.0"

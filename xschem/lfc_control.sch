@@ -94,3 +94,9 @@ C {devices/lab_pin.sym} 1440 -590 0 0 {name=l61 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 1400 -560 0 0 {name=l62 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 1440 -530 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1440 -560 0 0 {name=l64 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 300 -420 0 0 {name=CM model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 300 -450 0 0 {name=l65 sig_type=std_logic lab=mb}
+C {devices/lab_pin.sym} 300 -390 0 0 {name=l66 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 460 -420 0 0 {name=CS model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 460 -450 0 0 {name=l67 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 460 -390 0 0 {name=l68 sig_type=std_logic lab=VSS}

@@ -53,6 +53,9 @@ CELLS = {
             ("MON", "nmos", "OUT", "s", "VSS", "VSS"),
             ("MKP", "pmos", "s", "OUT", "VDD", "VDD"),
             ("MKN", "nmos", "s", "OUT", "VSS", "VSS"),
+            # the master's and slave's state
+            ("CM", "mim", "mb", "VSS"),
+            ("CS", "mim", "s", "VSS"),
         ],
     },
 }

@@ -1,0 +1,30 @@
+* lfc_converter simulation cost: 100 clock periods at 100 nA, with two resets
+.include corner.inc
+.include cells.spice
+
+xdut vdd 0 clk ibias vres vth node out lfc_converter
+vvdd vdd 0 {vdd}
+vclk clk 0 pulse(0 {vdd} 10n 5n 5n 495n 1u)
+vres vres 0 {vreset}
+vth vth 0 {vthresh}
+ib ibias 0 1u
+cpd node 0 3p
+iph node 0 100n
+cout out 0 20f
+
+* pacers as in benches/resets.sp
+vpace pace 0 pulse(0 1 8n 2n 2n 496n 500n)
+rpace pace 0 1k
+vpace2 pace2 0 pulse(0 1 25n 10n 10n 10n 500n)
+rpace2 pace2 0 1k
+.ic v(node)={vthresh+0.03} v(out)=0
+
+.control
+set num_threads=1
+save v(out) v(node)
+tran 1u 100u
+let points = length(time)
+print points
+rusage all
+.endc
+.end

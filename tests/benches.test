@@ -1,0 +1,173 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set cases tests/cases/benches
+set scratch build/tests/benches
+file delete -force $scratch
+file mkdir $scratch
+
+# Helpers
+
+# Runs DECK on the stand-in NETLIST at tt, 3.3 V and 27 C in its own folder and returns
+# the exit status, the last line that study.sh printed and the ngspice log.
+proc study {name deck netlist args} {
+    set folder $::scratch/$name
+    set status 0
+    if {[catch {exec sh tool/study.sh $folder $deck $::cases/$netlist tt 3.3 27 {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            return -options $options $output
+        }
+        set status [lindex $code 2]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
+    set log ""
+    if {[file readable $folder/run.log]} {
+        set handle [open $folder/run.log]
+        set log [read $handle]
+        close $handle
+    }
+    list $status [lindex [split [string trim $output] \n] end] $log
+}
+
+# Every number that the log prints for NAME, by print or by meas, in order
+proc figures {log name} {
+    set values [lmap {line value} [regexp -all -inline -line "^$name\\s+=\\s+(\\S+)\$" $log] {set value}]
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "$name is not a number: \"$value\""
+        }
+    }
+    return $values
+}
+
+proc bench_run {name deck netlist args} {
+    lassign [study $name $deck $netlist {*}$args] status line log
+    if {$status != 0} {
+        error "$name: $line"
+    }
+    return $log
+}
+
+proc lines_matching {log pattern} {
+    llength [lsearch -all -regexp [split $log \n] $pattern]
+}
+
+# Gaps in ns after PHI1 and after PHI2, in the order printed
+proc gaps {name args} {
+    set values [figures [bench_run $name benches/gap.sp phases.spice {*}$args] gap_ns]
+    if {[llength $values] != 2} {
+        error "gap_ns printed [llength $values] times"
+    }
+    lmap value $values {format %.2f $value}
+}
+
+# RST pulses and OUT toggles per conversion, in the order printed
+proc resets {name netlist args} {
+    set values [figures [bench_run $name benches/resets.sp $netlist {*}$args] per_conversion]
+    if {[llength $values] != 2} {
+        error "per_conversion printed [llength $values] times"
+    }
+    lmap value $values {format %.3f $value}
+}
+
+# Gap bench: known gaps
+
+test gap-known-1 {30 ns after each phase prints 30 and 30} -body {
+    gaps equal gap1=30n gap2=30n
+} -result {30.00 30.00}
+
+# In the third period PHI2 falls through VDD/2 at 2015 ns and PHI1 rises 40 ns later at 2055 ns.
+# PHI1 falls at 2515 ns and PHI2 rises 25 ns later at 2540 ns.
+test gap-known-2 {the four edges of the third period fall where the stand-in puts them} -body {
+    set log [bench_run edges benches/gap.sp phases.spice gap1=25n gap2=40n]
+    lmap name {phi2_fall phi1_rise phi1_fall phi2_rise} {
+        format %.2f [expr {[figures $log $name] * 1e9}]
+    }
+} -result {2015.00 2055.00 2515.00 2540.00}
+
+# Order of the two figures
+
+test gap-order-1 {25 ns after PHI1 and 40 ns after PHI2 print in that order} -body {
+    gaps order1 gap1=25n gap2=40n
+} -result {25.00 40.00}
+
+test gap-order-2 {40 ns after PHI1 and 25 ns after PHI2 print in that order} -body {
+    gaps order2 gap1=40n gap2=25n
+} -result {40.00 25.00}
+
+# Just past the row's 20 to 50 ns
+
+test gap-limit-1 {19.9 ns after PHI1 and 50.1 ns after PHI2 print as such} -body {
+    gaps limit1 gap1=19.9n gap2=50.1n
+} -result {19.90 50.10}
+
+test gap-limit-2 {50.1 ns after PHI1 and 19.9 ns after PHI2 print as such} -body {
+    gaps limit2 gap1=50.1n gap2=19.9n
+} -result {50.10 19.90}
+
+# Stuck phases
+
+test gap-fault-1 {a PHI2 that never rises fails the run and prints no gap} -body {
+    lassign [study phi2_stuck benches/gap.sp phi2_stuck.spice] status line log
+    list $status $line [lines_matching $log {^gap_ns =}]
+} -result [list 1 "study: ngspice failed in $scratch/phi2_stuck (see run.log)" 0]
+
+test gap-fault-2 {a PHI1 that never rises fails the run and prints no gap} -body {
+    lassign [study phi1_stuck benches/gap.sp phi1_stuck.spice] status line log
+    list $status $line [lines_matching $log {^gap_ns =}]
+} -result [list 1 "study: ngspice failed in $scratch/phi1_stuck (see run.log)" 0]
+
+# Reset bench: counts per conversion
+
+test resets-count-1 {one RST pulse and one OUT toggle per conversion print 1 and 1} -body {
+    resets one one.spice
+} -result {1.000 1.000}
+
+# NODE ramps from 1.03 to 0.97 V over 200 ns and so passes 1.0 V half way, at 0.3 us and every
+# 10 us after, which puts the window at 0.3 to 30.3 us. TRIP crosses VDD/2 at 560 ns and RST at
+# 580 ns. The crossings also show that the stand-in's source, not the bench's 3 pF, sets NODE.
+test resets-count-2 {the window and the reset delay follow the stand-in's corner times} -body {
+    set log [bench_run timing benches/resets.sp one.spice]
+    list {*}[lmap name {t_first t_last} {format %.3f [expr {[figures $log $name] * 1e6}]}] \
+            [format %.2f [figures $log reset_delay_ns]]
+} -result {0.300 30.300 20.00}
+
+test resets-count-3 {a TRIP held across the gap gives two RST pulses and two OUT toggles per conversion} -body {
+    resets double double.spice
+} -result {2.000 2.000}
+
+test resets-count-4 {one extra OUT toggle in the second conversion prints 1 and 4/3} -body {
+    resets glitch glitch.spice
+} -result {1.000 1.333}
+
+test resets-count-5 {a runt pulse on OUT counts as two edges and prints 1 and 5/3} -body {
+    resets runt runt.spice
+} -result {1.000 1.667}
+
+# Counting window
+
+test resets-window-1 {a spare RST pulse 20 ns before the first crossing is not counted} -body {
+    resets early window.spice extra=0.28u
+} -result {1.000 1.000}
+
+test resets-window-2 {a spare RST pulse 20 ns after the first crossing is counted} -body {
+    resets first window.spice extra=0.32u
+} -result {1.333 1.000}
+
+test resets-window-3 {a spare RST pulse 20 ns before the fourth crossing is counted} -body {
+    resets last window.spice extra=30.28u
+} -result {1.333 1.000}
+
+test resets-window-4 {a spare RST pulse 20 ns after the fourth crossing is not counted} -body {
+    resets late window.spice extra=30.32u
+} -result {1.000 1.000}
+
+# Stopped converter
+
+test resets-fault-1 {a NODE that crosses only three times fails the run and prints no count} -body {
+    lassign [study stops benches/resets.sp stops.spice] status line log
+    list $status $line [lines_matching $log {^per_conversion =}]
+} -result [list 1 "study: ngspice failed in $scratch/stops (see run.log)" 0]
+
+cleanupTests

@@ -1,0 +1,11 @@
+* Case: one.spice with one extra OUT toggle at 15 us, in the second conversion
+.subckt lfc_converter vdd vss clk ibias vreset vthresh node out
+rbias vdd ibias 100k
+vnode node vss pwl(0 1.03 0.2u 1.03 0.4u 0.97 0.6u 0.97 0.65u 2.0 10.2u 1.03) r=0.2u
+vtrip trip vss pulse(0 {vdd} 559n 2n 2n 448n 10u)
+vrst rst vss pulse(0 {vdd} 579n 2n 2n 400n 10u)
+
+* The divider slips once, so OUT is inverted from 15 us on
+vout out vss pwl(0 0 589n 0 591n {vdd} 10.589u {vdd} 10.591u 0 14.999u 0 15.001u {vdd}
++ 20.589u {vdd} 20.591u 0 30.589u 0 30.591u {vdd})
+.ends

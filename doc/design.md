@@ -149,6 +149,34 @@ The extracted cell now couples the pairs almost equally to every other net. Betw
 
 The cell measures 10589 um2 in the sign-off's area figure. The two MIM columns and the 6/3 um cross pairs take most of it.
 
+## Clock generator
+
+`lfc_clockgen` makes the two phases from `CLK` with two NOR gates, `PHI1 = NOR(clkb, d2)` and `PHI2 = NOR(CLK, d1)`. Each phase feeds the other gate through an `rppd` of 0.5 by 54.5 um and a 26 by 26 um MIM (d1 and d2). A phase falls as soon as its clock input changes, and the other phase rises only once the delayed copy has decayed to the gate's switching threshold. Both gaps are the same sequence in mirrored gates, so they come out equal within about 0.5 ns. The delay rests on the resistor and the MIM, which move by about 10 % each over the passives' corners, rather than on gate delays, which moved by a factor of 2.3 over the CI corners in a first version that delayed through long-channel gates alone. The cell has 10 transistors, and no slowing capacitor.
+
+The recipe estimates each gap as `(R + R_on) C ln(VDD / V_sw) + t_rise` (see `recipes/lfc.tcl`) and picks the resistor length for 30 ns at tt. The gap bench (`benches/gap.sp`) loads the phases with the comparator's enable inputs. Before the cell was drawn, it was run on the clock generator's schematic and the extracted comparator at every corner of both configurations. These gaps, after PHI1 and after PHI2, are from that run:
+
+| Corner | After PHI1 (ns) | After PHI2 (ns) |
+|---|---|---|
+| tt | 30.0 | 29.7 |
+| ss_3v0_125c | 40.4 | 39.9 |
+| ff_3v6_m40c | 22.7 | 22.5 |
+| ss_3v0_m40c | 31.6 | 31.2 |
+| ff_3v0_125c | 30.9 | 30.5 |
+| ss_passives_bcs | 27.1 | 26.7 |
+| ff_passives_wcs | 33.5 | 33.1 |
+| sf_3v0_125c | 31.1 | 30.6 |
+| fs_3v6_m40c | 30.2 | 29.9 |
+
+The recipe predicted 30.0, 39.2 and 23.2 ns at the three CI corners. The gaps after extraction at the CI corners are in `doc/reports/lfc-compare.md` and the sign-off report.
+
+## Control and divider
+
+`lfc_control` has 16 transistors. `TRIP` drives `RSTB` through one inverter and `RST` through a second. These close the reset switch and clock the divider, whose master and slave are clocked inverters. The master holds only while `TRIP` is high, for one phase at most, so it has no keeper. The slave holds for a whole conversion and has a weak keeper (0.5/3 um). Driving the clocked devices from the two inverters, not from `TRIP` itself, keeps the overlap of master and slave to one inverter delay. With ideal `TRIP` pulses, two earlier versions with transmission gates failed on the schematic. In the first, the master sampled the slave's weakly held node, and the two keepers fought, so it did not toggle. The second, clocked by `RST` and `RSTB`, missed toggles at ff_passives_wcs with 5 ns edges and at tt and sf_3v0_125c with 50 ns edges. This version toggled once per pulse at all nine corners for edges of 1 to 20 ns, and twice at some corners with 50 and 100 ns edges.
+
+The extracted cell, run alone with 450 ns `TRIP` pulses, toggled once per pulse at tt and at ss (3.0 V, 125 C) with 5 and 20 ns edges. `RST` followed `TRIP` by 0.2 to 0.5 ns and `RSTB` by 0.1 to 0.3 ns at VDD/2, against the 20 ns that the reset driver is allowed at the slow corner. The recipe predicts 0.2 ns at ss_3v0_125c with the switch's gates as load.
+
+In the converter the divider is not yet clean. With the extracted comparator, the clock generator's schematic and the extracted control cell, the `resets` bench at tt and 50 nA counted one `RST` pulse per conversion but four `OUT` edges in three conversions, because `OUT` rose and fell within 4 ns at one reset, as `TRIP` rose faster than in the cell's own bench. Several runs of the same bench also stopped with a time step too small at the clock generator's `clkb` net. Both stand in `signoff/pending`.
+
 ## Rules for parts not built yet
 
 These come from the second review of the plan (see `doc/design_review.rst`). They bind the parts when they are built.
