@@ -22,7 +22,7 @@ TABLES := $(TABLE_CORNERS:%=build/tables/%.tsv)
 RECIPES := lfc
 
 .PHONY: all test unit tables size resize check-regen netlist layout check-spec check-guard signoff \
-	pending study-switch study-cost study-latch compare clean
+	pending study-switch study-cost study-latch study-gap compare clean
 
 all: check-regen netlist layout check-spec check-guard signoff compare
 
@@ -138,7 +138,7 @@ study-switch: build/netlist/lfc_integrator.spice
 # Predictions against signoff's measurements of the last run. Leakage waits for
 # its bench, so only the offset rows are compared yet.
 compare:
-	tclsh bin/lofty-pulse compare lfc -rows offset,offset_bias_high,offset_bias_low
+	tclsh bin/lofty-pulse compare lfc -rows offset,offset_bias_high,offset_bias_low,gap,resets
 
 pending:
 	@cat signoff/pending
@@ -203,3 +203,26 @@ study-latch: build/extracted/lfc_comparator.spice
 	done
 	@awk '{ delay[NR] = $$2; printf "step %5.1f mV: decision %6.2f ns after the enable edge\n", $$1 * 1000, $$2 } \
 		END { printf "regeneration time constant %.2f ns\n", (delay[1] - delay[2]) / log(10) }' build/study/latch/delays
+
+# Non-overlap gaps of the extracted clock generator, loaded by the extracted comparator, at
+# every corner of signoff/lfc.toml and signoff/lfc_full.toml: name, process, VDD, temperature,
+# resistors and MIM
+GAP_CORNERS := tt,tt,3.3,27,typ,typ ss_3v0_125c,ss,3.0,125,wcs,wcs ff_3v6_m40c,ff,3.6,-40,bcs,bcs \
+	ss_3v0_m40c,ss,3.0,-40,typ,typ ff_3v0_125c,ff,3.0,125,typ,typ ss_passives_bcs,ss,3.3,27,bcs,bcs \
+	ff_passives_wcs,ff,3.3,27,wcs,wcs sf_3v0_125c,sf,3.0,125,typ,typ fs_3v6_m40c,fs,3.6,-40,typ,typ
+
+build/study/gap_cells.spice: build/extracted/lfc_comparator.spice build/extracted/lfc_clockgen.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+study-gap: build/study/gap_cells.spice
+	@[ -n "$(SPICE_OPTIONS)" ] || { echo "study-gap: no [spice] options in signoff/lfc.toml"; exit 1; }
+	@for point in $(GAP_CORNERS); do \
+		set -- $$(echo $$point | tr , ' '); \
+		dir=build/study/gap/$$1; \
+		RES=$$5 CAP=$$6 tool/study.sh -o "$(SPICE_OPTIONS)" $$dir benches/gap.sp $< $$2 $$3 $$4 || exit 1; \
+		gaps=$$(awk '/^gap_ns =/ {printf " %.2f", $$3}' $$dir/run.log); \
+		[ $$(echo $$gaps | wc -w) -eq 2 ] || { echo "study-gap: no two gaps in $$dir/run.log"; exit 1; }; \
+		printf '%-16s gaps after PHI1 and PHI2 (ns):%s\n' $$1 "$$gaps"; \
+	done
+

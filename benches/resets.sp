@@ -49,9 +49,16 @@ let rst_rises = (rst_high[1, n - 1] - rst_high[0, n - 2]) gt 0
 let out_edges = abs(out_high[1, n - 1] - out_high[0, n - 2])
 let pulses = mean(rst_rises * inside) * (n - 1)
 let toggles = mean(out_edges * inside) * (n - 1)
-let per_conversion = pulses / 3
-print per_conversion
-let per_conversion = toggles / 3
+
+* The sign-off keeps one of two equal figures, so the count that lies farther from one
+* per conversion is printed, the RST pulses where both lie equally far
+let pulses_each = pulses / 3
+let toggles_each = toggles / 3
+print pulses_each toggles_each
+let per_conversion = pulses_each
+if abs(toggles_each - 1) > abs(pulses_each - 1)
+  let per_conversion = toggles_each
+end
 print per_conversion
 meas tran trip_rise when v(xdut.trip)=half rise=1
 meas tran rst_rise when v(xdut.rst)=half rise=1

@@ -1,4 +1,5 @@
-# lfc_control: reset driver and divide-by-two, PMOS over NMOS between edge rails
+# lfc_control: reset driver and divide-by-two, PMOS over NMOS between edge rails, under the
+# two state MIMs, whose top plates drop to mb and s in the gap between them
 
 random seed 1
 drc off
@@ -95,6 +96,13 @@ foreach pair {{MM1 MM2} {MS1 MS2} {MM3 MM4} {MS3 MS4} {MKP MKN}} {
         error "$a and $b share a diffusion and must have the same size"
     }
 }
+set mims [dict keys [dict filter $sizes script {name params} {expr {[dict get $params model] eq "cap_cmim"}}]]
+if {[lsort $mims] ne {CM CS}} {error "lfc_control has the MIMs $mims in the sizes, not CM and CS"}
+foreach name $mims {
+    foreach key {w l} {
+        if {[size_of $name $key] != [size_of CM w]} {error "MIM $name is not square like CM"}
+    }
+}
 
 # row heights
 # The two devices of a stack overlap on their shared middle contact, two contact offsets apart.
@@ -118,6 +126,22 @@ set yp2 [expr {$yp1 + $p_pitch}]
 set p_top [expr {$yp2 + $p_reach}]
 set vdd_tap [list [expr {$p_top + 0.5}] [expr {$p_top + 1.1}]]
 set height [expr {[lindex $vdd_tap 1] + $well}]
+
+# MIM geometry: Metal5 plate 0.6 um outside the MIM, TopMetal1 plate 0.2 um inside. The
+# MIMs stand 4 um apart, as in the clock generator, so that each top plate's pad in the gap
+# keeps 1.64 um from the other top plate and its Metal5 island 0.6 um from both bottom plates.
+set side [size_of CM w]
+set plate [expr {$side / 2.0 + 0.6}]
+set top_plate [expr {$side / 2.0 - 0.2}]
+set mim_gap 4.0
+# island centre from the MIM's edge: 0.6 um plate, 0.6 um space, half the 0.62 um TopVia1
+set island_offset 1.51
+
+# The bottom plates set the height; the VDD tap and rail stay on the north edge
+if {2.0 * $plate > $height} {
+    set vdd_tap [list [expr {2.0 * $plate - $well - 0.6}] [expr {2.0 * $plate - $well}]]
+    set height [expr {2.0 * $plate}]
+}
 set vdd_rail [expr {[lindex $vdd_tap 0] - 0.1}]
 
 # tracks
@@ -155,6 +179,17 @@ set lk [size_of MKP l]
 set k_reach [expr {$lk / 2.0 + 0.34}]
 set x_k [expr {$x_op + [size_of MOP w] / 2.0 + max($cap + $space, 0.36 + 0.22 - 0.07) + $k_reach}]
 set width [expr {$x_k + $k_reach + $well}]
+
+# mb drops from CM's island straight onto the slave's gate wire, so the MIMs are placed from
+# that wire, and the logic moves east until CM's bottom plate clears the west edge
+set x_mb [expr {$x_sp - [size_of MS1 w] / 2.0 - 0.22}]
+set shift [expr {max(0.0, $plate + $side / 2.0 + $island_offset - $x_mb)}]
+foreach name {x_d1p x_d1n x_d2p x_d2n x_mp x_mn x_sp x_sn step_x0 step_x1 x_op x_on x_k x_mb width} {
+    set $name [expr {[set $name] + $shift}]
+}
+set x_cm [expr {$x_mb - $island_offset - $side / 2.0}]
+set x_cs [expr {$x_cm + $side + $mim_gap}]
+set width [expr {max($width, $x_cs + $plate)}]
 
 set ykp [expr {$p_bottom + [size_of MKP w] / 2.0}]
 set ykn [expr {$n_top - [size_of MKN w] / 2.0}]
@@ -293,6 +328,43 @@ wire metal2 $x0 [expr {$yn1 - 0.115}] $a1 [expr {$yn1 + 0.115}]
 set xv [expr {($x0 + $x1) / 2.0}]
 cut via2 $xv $y_out
 wire metal3 [expr {$xv - 0.15}] [expr {$y_out - 0.15}] $width [expr {$y_out + 0.15}]
+
+# MIMs
+# CS goes first: the generator puts each new cell at the origin, where CM ends up, and Magic
+# refuses to place a cell exactly on a copy of itself
+place sg13g2::cap_cmim CS $x_cs $plate [list w $side l $side]
+place sg13g2::cap_cmim CM $x_cm $plate [list w $side l $side]
+
+# bottom plates to the VSS rail
+set gap_west [expr {$x_cm + $plate}]
+set gap_east [expr {$x_cs - $plate}]
+for {set x 1.0} {$x < $width - 0.5} {set x [expr {$x + 2.0}]} {
+    if {$x > $gap_west - 0.5 && $x < $gap_east + 0.5} continue
+    via_stack [expr {$x - 0.2}] [expr {$vss_rail / 2.0 - 0.2}] [expr {$x + 0.2}] [expr {$vss_rail / 2.0 + 0.2}] 3 5
+}
+
+# top plates
+# mb climbs from the slave's gate wire straight into CM's island; the climb's pad sits flush
+# with the bottom of MS4's gate jog, since a little higher it leaves a Metal1 notch.
+# CS's island is 0.98 um east of CM's and 3.4 um higher, so the two TopMetal1 pads keep their
+# space. s reaches it on Metal4 from a Metal2 riser at the keeper's jog, between the RST and
+# OUT tracks. That Metal4 runs under CS's bottom plate, so it takes no via4 on the way.
+set y_mb [expr {$yn1 - 0.105 + 0.2}]
+set y_s [expr {$y_mb + 3.4}]
+if {$y_s - 0.2 < $y_rst + 0.36 || $y_s + 0.2 > $y_out - 0.36} {
+    error "s's climb at $y_s um does not fit between the RST and OUT tracks"
+}
+set x_s [expr {$x_cs - $side / 2.0 - $island_offset}]
+via_stack [expr {$x_mb - 0.2}] [expr {$y_mb - 0.2}] [expr {$x_mb + 0.2}] [expr {$y_mb + 0.2}] 1 4
+wire metal2 [expr {$xj - 0.15}] [expr {$y_mid - 0.15}] [expr {$xj + 0.15}] $y_s
+via_stack [expr {$xj - 0.2}] [expr {$y_s - 0.2}] [expr {$xj + 0.2}] [expr {$y_s + 0.2}] 2 4
+wire metal4 [expr {$x_s - 0.2}] [expr {$y_s - 0.2}] [expr {$xj + 0.2}] [expr {$y_s + 0.2}]
+wire metal6 [expr {$x_cm + $top_plate}] [expr {$y_mb - 0.82}] [expr {$x_mb + 0.82}] [expr {$y_mb + 0.82}]
+wire metal6 [expr {$x_s - 0.82}] [expr {$y_s - 0.82}] [expr {$x_cs - $top_plate}] [expr {$y_s + 0.82}]
+foreach {x y} [list $x_mb $y_mb $x_s $y_s] {
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
 
 # ports
 set edge [expr {$width - 0.4}]

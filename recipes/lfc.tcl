@@ -558,13 +558,12 @@ if {$delay > $reset_limit} {
 }
 
 # One RST pulse and one toggle of OUT per conversion, at each current and corner of the
-# row, as long as TRIP returns to zero in every gap and the divider does not race
+# row, as long as TRIP returns to zero in every gap and the divider does not race. The
+# bench prints whichever count lies farther from one.
 set resets_row [dict get $spec rows resets]
 foreach corner $ci_corners {
     foreach current [dict get $resets_row at iph] {
-        foreach count {pulses toggles} {
-            predict resets "$corner iph=$current" 1.0 {per conversion} {0.9 1.1}
-        }
+        predict resets "$corner iph=$current" 1.0 {per conversion} {0.9 1.1}
     }
 }
 

@@ -62,13 +62,18 @@ proc gaps {name args} {
     lmap value $values {format %.2f $value}
 }
 
-# RST pulses and OUT toggles per conversion, in the order printed
+# RST pulses and OUT toggles per conversion, and the printed figure
 proc resets {name netlist args} {
-    set values [figures [bench_run $name benches/resets.sp $netlist {*}$args] per_conversion]
-    if {[llength $values] != 2} {
-        error "per_conversion printed [llength $values] times"
+    set log [bench_run $name benches/resets.sp $netlist {*}$args]
+    set values {}
+    foreach figure {pulses_each toggles_each per_conversion} {
+        set found [figures $log $figure]
+        if {[llength $found] != 1} {
+            error "$figure printed [llength $found] times"
+        }
+        lappend values [format %.3f $found]
     }
-    lmap value $values {format %.3f $value}
+    return $values
 }
 
 # Gap bench: known gaps
@@ -120,9 +125,9 @@ test gap-fault-2 {a PHI1 that never rises fails the run and prints no gap} -body
 
 # Reset bench: counts per conversion
 
-test resets-count-1 {one RST pulse and one OUT toggle per conversion print 1 and 1} -body {
+test resets-count-1 {one RST pulse and one OUT toggle per conversion print 1} -body {
     resets one one.spice
-} -result {1.000 1.000}
+} -result {1.000 1.000 1.000}
 
 # NODE ramps from 1.03 to 0.97 V over 200 ns and so passes 1.0 V half way, at 0.3 us and every
 # 10 us after, which puts the window at 0.3 to 30.3 us. TRIP crosses VDD/2 at 560 ns and RST at
@@ -135,33 +140,33 @@ test resets-count-2 {the window and the reset delay follow the stand-in's corner
 
 test resets-count-3 {a TRIP held across the gap gives two RST pulses and two OUT toggles per conversion} -body {
     resets double double.spice
-} -result {2.000 2.000}
+} -result {2.000 2.000 2.000}
 
-test resets-count-4 {one extra OUT toggle in the second conversion prints 1 and 4/3} -body {
+test resets-count-4 {one extra OUT toggle, with the right RST count, prints the toggles' 4/3} -body {
     resets glitch glitch.spice
-} -result {1.000 1.333}
+} -result {1.000 1.333 1.333}
 
 test resets-count-5 {a runt pulse on OUT counts as two edges and prints 1 and 5/3} -body {
     resets runt runt.spice
-} -result {1.000 1.667}
+} -result {1.000 1.667 1.667}
 
 # Counting window
 
 test resets-window-1 {a spare RST pulse 20 ns before the first crossing is not counted} -body {
     resets early window.spice extra=0.28u
-} -result {1.000 1.000}
+} -result {1.000 1.000 1.000}
 
-test resets-window-2 {a spare RST pulse 20 ns after the first crossing is counted} -body {
+test resets-window-2 {a spare RST pulse 20 ns after the first crossing is counted, and the pulses' 4/3 is printed} -body {
     resets first window.spice extra=0.32u
-} -result {1.333 1.000}
+} -result {1.333 1.000 1.333}
 
 test resets-window-3 {a spare RST pulse 20 ns before the fourth crossing is counted} -body {
     resets last window.spice extra=30.28u
-} -result {1.333 1.000}
+} -result {1.333 1.000 1.333}
 
 test resets-window-4 {a spare RST pulse 20 ns after the fourth crossing is not counted} -body {
     resets late window.spice extra=30.32u
-} -result {1.000 1.000}
+} -result {1.000 1.000 1.000}
 
 # Stopped converter
 

@@ -69,4 +69,32 @@ test study-7 {-o puts its options into the corner} -body {
     regexp {\.option reltol=1e-4\n} $corner
 } -result 1
 
+test study-8 {the passives default to typ, and RES and CAP pick their corners} -body {
+    study $scratch/eight benches/latch_delay.sp tests/cases/study/cells.spice tt 3.3 27
+    set handle [open $scratch/eight/corner.inc]
+    set default [read $handle]
+    close $handle
+    set ::env(RES) wcs
+    set ::env(CAP) bcs
+    try {
+        study $scratch/eight_b benches/latch_delay.sp tests/cases/study/cells.spice tt 3.3 27
+    } finally {
+        unset ::env(RES) ::env(CAP)
+    }
+    set handle [open $scratch/eight_b/corner.inc]
+    set chosen [read $handle]
+    close $handle
+    list [regexp {cornerRES.lib res_typ\n} $default] [regexp {cornerCAP.lib cap_typ\n} $default] \
+        [regexp {cornerRES.lib res_wcs\n} $chosen] [regexp {cornerCAP.lib cap_bcs\n} $chosen]
+} -result {1 1 1 1}
+
+test study-9 {a passives corner that is not typ, bcs or wcs fails} -body {
+    set ::env(RES) nokit
+    try {
+        study $scratch/nine benches/latch_delay.sp tests/cases/study/cells.spice tt 3.3 27
+    } finally {
+        unset ::env(RES)
+    }
+} -result {2 {study: RES and CAP must each be typ, bcs or wcs}}
+
 cleanupTests

@@ -1,5 +1,6 @@
 #!/bin/sh
 # Runs one study deck on one thread: study.sh [-o OPTIONS] DIR DECK NETLIST PROCESS VDD TEMP [PARAM=VALUE ...]
+# The passives' corners come from RES and CAP in the environment (typ, bcs or wcs; typ if unset)
 # The folder gets the kit's .spiceinit, the corner's models and the cell netlist; the parameters also close the
 # deck, so that they override its defaults. cpu.txt holds user and system seconds.
 set -e
@@ -16,6 +17,10 @@ shift 6
 [ -n "$PDK_ROOT" ] || { echo "study: PDK_ROOT is not set"; exit 1; }
 [ -s "$deck" ] || { echo "study: no deck $deck"; exit 1; }
 [ -s "$netlist" ] || { echo "study: no netlist $netlist"; exit 1; }
+case "${RES:-typ} ${CAP:-typ}" in
+    typ\ typ|typ\ bcs|typ\ wcs|bcs\ typ|bcs\ bcs|bcs\ wcs|wcs\ typ|wcs\ bcs|wcs\ wcs) ;;
+    *) echo "study: RES and CAP must each be typ, bcs or wcs"; exit 2 ;;
+esac
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 rm -rf "$dir"
 mkdir -p "$dir"
@@ -23,8 +28,8 @@ cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/"
 cp "$netlist" "$dir/cells.spice"
 {
     echo ".lib $models/cornerMOShv.lib mos_$process"
-    echo ".lib $models/cornerCAP.lib cap_typ"
-    echo ".lib $models/cornerRES.lib res_typ"
+    echo ".lib $models/cornerCAP.lib cap_${CAP:-typ}"
+    echo ".lib $models/cornerRES.lib res_${RES:-typ}"
     [ -z "$options" ] || echo ".option $options"
     echo ".temp $temp"
     echo ".param vdd=$vdd vreset=2.0 vthresh=1.0"

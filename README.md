@@ -12,10 +12,12 @@ With 5 pF on the node (a 3 pF photodiode model and a 2 pF `cap_cmim`) the nomina
 |---|---|---|---|
 | `lfc_integrator` | `xschem/lfc_integrator.sch` | `layout/lfc_integrator.tcl` | DRC, LVS and extraction |
 | `lfc_comparator` | `xschem/lfc_comparator.sch` | `layout/lfc_comparator.tcl` | DRC, LVS and extraction; offset rows met after extraction at 0.5, 1 and 2.5 uA |
-| `lfc_clockgen`, `lfc_control`, `lfc_converter` | not yet | not yet | pending |
+| `lfc_clockgen` | `xschem/lfc_clockgen.sch` | `layout/lfc_clockgen.tcl` | DRC, LVS and extraction; gap row met after extraction |
+| `lfc_control` | `xschem/lfc_control.sch` | `layout/lfc_control.tcl` | DRC, LVS and extraction |
+| `lfc_converter` | `xschem/lfc_converter.sch` | not yet | reset count on the schematics; other rows pending |
 | `lfc_bias` | not yet | not yet | pending |
 
-Every specification row that is not met yet, and every part of the plan that is not built yet, is listed with its reason in `signoff/pending`. Device sizes are written by `lofty-pulse size lfc` from `recipes/lfc.tcl` into `design/lfc.sizes.tcl`, and the build checks that the committed sizes, predictions and schematics equal a fresh run. The tool is described in `doc/tool.md`, and the integrator and comparator in `doc/design.md`. `make study-cost` measures the CPU per clock period of the clocked cells (`doc/reports/simulation-cost.md`).
+Every specification row that is not met yet, and every part of the plan that is not built yet, is listed with its reason in `signoff/pending`. Device sizes are written by `lofty-pulse size lfc` from `recipes/lfc.tcl` into `design/lfc.sizes.tcl`, and the build checks that the committed sizes, predictions and schematics equal a fresh run. The tool is described in `doc/tool.md`, and the cells in `doc/design.md`. `make study-cost` measures the CPU per clock period of the comparator and of the converter on its extracted cells (`doc/reports/simulation-cost.md`), and `make study-gap` the clock generator's gaps at every corner of both configurations.
 
 ## Tools
 

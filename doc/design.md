@@ -151,31 +151,51 @@ The cell measures 10589 um2 in the sign-off's area figure. The two MIM columns a
 
 ## Clock generator
 
-`lfc_clockgen` makes the two phases from `CLK` with two NOR gates, `PHI1 = NOR(clkb, d2)` and `PHI2 = NOR(CLK, d1)`. Each phase feeds the other gate through an `rppd` of 0.5 by 54.5 um and a 26 by 26 um MIM (d1 and d2). A phase falls as soon as its clock input changes, and the other phase rises only once the delayed copy has decayed to the gate's switching threshold. Both gaps are the same sequence in mirrored gates, so they come out equal within about 0.5 ns. The delay rests on the resistor and the MIM, which move by about 10 % each over the passives' corners, rather than on gate delays, which moved by a factor of 2.3 over the CI corners in a first version that delayed through long-channel gates alone. The cell has 10 transistors, and no slowing capacitor.
+`lfc_clockgen` makes the two phases from `CLK` with two NOR gates, `PHI1 = NOR(clkb, d2)` and `PHI2 = NOR(CLK, d1)`. Each phase feeds the other gate through an `rppd` of 0.5 by 54.5 um and a 26 by 26 um MIM (d1 and d2). A phase falls as soon as its clock input changes, and the other phase rises only once the delayed copy has decayed to the gate's switching threshold. Both gaps are the same sequence in mirrored gates, so they come out equal within about 0.5 ns. The delay rests on the resistor and the MIM, which move by about 10 % each over the passives' corners, rather than on gate delays, which moved by a factor of 2.3 over the CI corners in a first version that delayed through long-channel gates alone. The cell has 10 transistors and no slowing capacitor.
 
-The recipe estimates each gap as `(R + R_on) C ln(VDD / V_sw) + t_rise` (see `recipes/lfc.tcl`) and picks the resistor length for 30 ns at tt. The gap bench (`benches/gap.sp`) loads the phases with the comparator's enable inputs. Before the cell was drawn, it was run on the clock generator's schematic and the extracted comparator at every corner of both configurations. These gaps, after PHI1 and after PHI2, are from that run:
+The recipe estimates each gap as `(R + R_on) C ln(VDD / V_sw) + t_rise` (see `recipes/lfc.tcl`) and picks the resistor length for 30 ns at tt. The gap bench (`benches/gap.sp`) loads the phases with the comparator's enable inputs. It was run once outside CI on the extracted clock generator and the extracted comparator at every corner of both configurations, with the sign-off's options (`reltol=1e-4 trtol=50 xmu=0.4`). These are the gaps after PHI1 and after PHI2:
 
 | Corner | After PHI1 (ns) | After PHI2 (ns) |
 |---|---|---|
-| tt | 30.0 | 29.7 |
-| ss_3v0_125c | 40.4 | 39.9 |
-| ff_3v6_m40c | 22.7 | 22.5 |
-| ss_3v0_m40c | 31.6 | 31.2 |
-| ff_3v0_125c | 30.9 | 30.5 |
-| ss_passives_bcs | 27.1 | 26.7 |
-| ff_passives_wcs | 33.5 | 33.1 |
-| sf_3v0_125c | 31.1 | 30.6 |
-| fs_3v6_m40c | 30.2 | 29.9 |
+| tt | 30.79 | 30.58 |
+| ss_3v0_125c | 41.38 | 40.94 |
+| ff_3v6_m40c | 23.39 | 23.27 |
+| ss_3v0_m40c | 32.58 | 32.20 |
+| ff_3v0_125c | 31.75 | 31.42 |
+| ss_passives_bcs | 27.90 | 27.52 |
+| ff_passives_wcs | 34.38 | 34.14 |
+| sf_3v0_125c | 31.84 | 31.46 |
+| fs_3v6_m40c | 31.09 | 30.97 |
 
-The recipe predicted 30.0, 39.2 and 23.2 ns at the three CI corners. The gaps after extraction at the CI corners are in `doc/reports/lfc-compare.md` and the sign-off report.
+Every gap lies within 20 to 50 ns, and the two gaps differ by at most 0.45 ns. The recipe predicted 30.0, 39.2 and 23.2 ns at the three CI corners. A first version without the resistors, which delayed through long-channel gates alone, gave 6.9 to 15.9 ns over seven of these corners, a spread of 2.3 against the 2.5 that the range allows.
+
+### Clock generator layout
+
+The two MIMs sit side by side with their bottom plates joined into one VSS plane on Metal5, and the ten transistors sit under the gap between them. Each resistor is drawn as four straight pieces of a quarter of its length, joined on Metal1, with no bends. Magic writes `rppd` without the EXTBlock layer (111/0), which both the kit's DRC deck and the sign-off's LVS need to recognise the resistor, so `layout/extblock.py` adds it to the GDS after Magic. The cell measures 57.2 by 27.2 um.
 
 ## Control and divider
 
 `lfc_control` has 16 transistors. `TRIP` drives `RSTB` through one inverter and `RST` through a second. These close the reset switch and clock the divider, whose master and slave are clocked inverters. The master holds only while `TRIP` is high, for one phase at most, so it has no keeper. The slave holds for a whole conversion and has a weak keeper (0.5/3 um). Driving the clocked devices from the two inverters, not from `TRIP` itself, keeps the overlap of master and slave to one inverter delay. With ideal `TRIP` pulses, two earlier versions with transmission gates failed on the schematic. In the first, the master sampled the slave's weakly held node, and the two keepers fought, so it did not toggle. The second, clocked by `RST` and `RSTB`, missed toggles at ff_passives_wcs with 5 ns edges and at tt and sf_3v0_125c with 50 ns edges. This version toggled once per pulse at all nine corners for edges of 1 to 20 ns, and twice at some corners with 50 and 100 ns edges.
 
-The extracted cell, run alone with 450 ns `TRIP` pulses, toggled once per pulse at tt and at ss (3.0 V, 125 C) with 5 and 20 ns edges. `RST` followed `TRIP` by 0.2 to 0.5 ns and `RSTB` by 0.1 to 0.3 ns at VDD/2, against the 20 ns that the reset driver is allowed at the slow corner. The recipe predicts 0.2 ns at ss_3v0_125c with the switch's gates as load.
+The extracted cell, run alone with 450 ns `TRIP` pulses, toggled once per pulse at tt and at ss (3.0 V, 125 C) with 5 and 20 ns edges. `RST` followed `TRIP` by 0.2 to 0.5 ns and `RSTB` by 0.1 to 0.3 ns at VDD/2, against the 20 ns that the reset driver is allowed at the slow corner. The recipe predicts 0.21 ns at ss_3v0_125c with the switch's gates as load, where the cell alone with 5 ns `TRIP` edges gave 0.42 ns. The estimate leaves out the slope of `TRIP`, so it runs about a factor of two short, which the 20 ns limit does not notice. That run was on the cell before its two MIMs were added (see below). In the converter's `resets` runs `TRIP` and `RST` cross VDD/2 within one time step, so the printed `reset_delay_ns` (-0.73 to +0.74 ns in the sign-off run of this change) shows only that the delay is well under a nanosecond.
 
-In the converter the divider is not yet clean. With the extracted comparator, the clock generator's schematic and the extracted control cell, the `resets` bench at tt and 50 nA counted one `RST` pulse per conversion but four `OUT` edges in three conversions, because `OUT` rose and fell within 4 ns at one reset, as `TRIP` rose faster than in the cell's own bench. Several runs of the same bench also stopped with a time step too small at the clock generator's `clkb` net. Both stand in `signoff/pending`.
+### In the converter
+
+The `resets` bench runs the converter, and counts `RST` pulses and `OUT` edges from the first to the fourth crossing of the threshold, at 100 and 50 nA. Until the converter has a layout, the sign-off runs it on the schematics of all four cells. The first sign-off run of this change found one `RST` pulse per conversion everywhere, but `OUT` toggled four or six times in three conversions at ss_3v0_125c and ff_3v6_m40c. In the failing conversions the divider's nodes jumped within one accepted time step while `TRIP` was still at 0.07 V, so the loop of the divider, which held only a few fF, fell into its other state. Runs at ff_3v6_m40c also stopped with a time step too small, first reported at the clock generator's `clkb` net.
+
+These measures were tried on the schematic netlists, one run at each point. All but the first and the last row had a second pacer in the bench (see below).
+
+| Change | Points run | Wrong counts | Runs that stopped |
+|---|---|---|---|
+| none (the sign-off run) | 6 | 4 | 0 |
+| 97 fF of MIM on `mb`, `s` and `clkb` | ff_3v6_m40c, 2 | 0 | 2 |
+| the same, with `xmu=0.4` | 6 | 0 | 0 |
+| the same, with `rshunt=1e15` | 6 | 0 | 2 (ff_3v6_m40c) |
+| none, with `xmu=0.4` | 6 | 3 | 2 (ff_3v6_m40c) |
+| 97 fF on `mb` and `s` only, with `xmu=0.4` | 6 | 0 | 0 |
+| MIM on `mb`, `s` and `clkb`, `xmu=0.4`, one pacer | 6 | 0 | 1 (ff_3v6_m40c, 50 nA) |
+
+A run with ideal phases in place of the clock generator passed at ff_3v6_m40c with no other change, so the stops come from steps that leap across the phase edges that the clock generator makes inside the cell, where no source sets a breakpoint. The design keeps the last-but-one row: `CM` and `CS` (8 by 8 um MIM each) on the divider's nodes, `xmu=0.4` in `[spice]` of `signoff/lfc.toml`, and a second pacer in the converter's benches that puts breakpoints 15 to 45 ns after every clock edge. The sign-off run with these measures then met one pulse and one toggle per conversion at all six points, on the schematics. The control cell with its MIMs measures 21.2 by 9.2 um, with both units over the transistors.
 
 ## Rules for parts not built yet
 

@@ -7,19 +7,31 @@ The ratio is measured over predicted.
 |---|---|---|---|---|---|---|---|
 | offset | tt, 3sigma of 40 samples | -10.979 mV | -12.483 mV | 1.137 | 0.66 to 1.3 | layout | pass |
 | offset | tt, 3sigma of 40 samples | 10.479 mV | 12.183 mV | 1.1626 | 0.66 to 1.3 | layout | pass |
-| offset | ss_3v0_125c, 3sigma of 40 samples | -10.576 mV | -11.762 mV | 1.1121 | 0.66 to 1.3 | layout | pass |
-| offset | ss_3v0_125c, 3sigma of 40 samples | 10.076 mV | 11.762 mV | 1.1673 | 0.66 to 1.3 | layout | pass |
-| offset | ff_3v6_m40c, 3sigma of 40 samples | -11.861 mV | -13.153 mV | 1.109 | 0.66 to 1.3 | layout | pass |
-| offset | ff_3v6_m40c, 3sigma of 40 samples | 11.361 mV | 12.653 mV | 1.1138 | 0.66 to 1.3 | layout | pass |
+| offset | ss_3v0_125c, 3sigma of 40 samples | -10.576 mV | -11.678 mV | 1.1042 | 0.66 to 1.3 | layout | pass |
+| offset | ss_3v0_125c, 3sigma of 40 samples | 10.076 mV | 11.653 mV | 1.1566 | 0.66 to 1.3 | layout | pass |
+| offset | ff_3v6_m40c, 3sigma of 40 samples | -11.861 mV | -13.092 mV | 1.1038 | 0.66 to 1.3 | layout | pass |
+| offset | ff_3v6_m40c, 3sigma of 40 samples | 11.361 mV | 12.517 mV | 1.1017 | 0.66 to 1.3 | layout | pass |
 | offset_bias_high | tt gap=50n ibias=2.5u, 3sigma of 40 samples | -10.107 mV | -11.242 mV | 1.1123 | 0.66 to 1.3 | layout | pass |
 | offset_bias_high | tt gap=50n ibias=2.5u, 3sigma of 40 samples | 9.607 mV | 10.942 mV | 1.1389 | 0.66 to 1.3 | layout | pass |
-| offset_bias_high | ss_3v0_125c gap=50n ibias=2.5u, 3sigma of 40 samples | -9.8494 mV | -10.844 mV | 1.101 | 0.66 to 1.3 | layout | pass |
-| offset_bias_high | ss_3v0_125c gap=50n ibias=2.5u, 3sigma of 40 samples | 9.3494 mV | 10.494 mV | 1.1225 | 0.66 to 1.3 | layout | pass |
-| offset_bias_low | tt gap=20n ibias=0.5u, 3sigma of 40 samples | -12.102 mV | -13.739 mV | 1.1353 | 0.66 to 1.3 | layout | pass |
-| offset_bias_low | tt gap=20n ibias=0.5u, 3sigma of 40 samples | 11.602 mV | 13.739 mV | 1.1842 | 0.66 to 1.3 | layout | pass |
-| offset_bias_low | ff_3v6_m40c gap=20n ibias=0.5u, 3sigma of 40 samples | -13.037 mV | -13.394 mV | 1.0274 | 0.66 to 1.3 | layout | pass |
-| offset_bias_low | ff_3v6_m40c gap=20n ibias=0.5u, 3sigma of 40 samples | 12.537 mV | 12.969 mV | 1.0345 | 0.66 to 1.3 | layout | pass |
+| offset_bias_high | ss_3v0_125c gap=50n ibias=2.5u, 3sigma of 40 samples | -9.8494 mV | -10.809 mV | 1.0974 | 0.66 to 1.3 | layout | pass |
+| offset_bias_high | ss_3v0_125c gap=50n ibias=2.5u, 3sigma of 40 samples | 9.3494 mV | 10.484 mV | 1.1214 | 0.66 to 1.3 | layout | pass |
+| offset_bias_low | tt gap=20n ibias=0.5u, 3sigma of 40 samples | -12.102 mV | -13.695 mV | 1.1317 | 0.66 to 1.3 | layout | pass |
+| offset_bias_low | tt gap=20n ibias=0.5u, 3sigma of 40 samples | 11.602 mV | 13.72 mV | 1.1826 | 0.66 to 1.3 | layout | pass |
+| offset_bias_low | ff_3v6_m40c gap=20n ibias=0.5u, 3sigma of 40 samples | -13.037 mV | -13.32 mV | 1.0217 | 0.66 to 1.3 | layout | pass |
+| offset_bias_low | ff_3v6_m40c gap=20n ibias=0.5u, 3sigma of 40 samples | 12.537 mV | 12.945 mV | 1.0325 | 0.66 to 1.3 | layout | pass |
+| gap | tt | 30.05 ns | 30.789 ns | 1.0246 | 0.8 to 1.25 | layout | pass |
+| gap | tt | 30.05 ns | 30.576 ns | 1.0175 | 0.8 to 1.25 | layout | pass |
+| gap | ss_3v0_125c | 39.186 ns | 41.375 ns | 1.0559 | 0.8 to 1.25 | layout | pass |
+| gap | ss_3v0_125c | 39.186 ns | 40.937 ns | 1.0447 | 0.8 to 1.25 | layout | pass |
+| gap | ff_3v6_m40c | 23.17 ns | 23.385 ns | 1.0093 | 0.8 to 1.25 | layout | pass |
+| gap | ff_3v6_m40c | 23.17 ns | 23.266 ns | 1.0041 | 0.8 to 1.25 | layout | pass |
+| resets | tt iph=100n | 1 per conversion | 1 per conversion | 1 | 0.9 to 1.1 | schematic | pass |
+| resets | tt iph=50n | 1 per conversion | 1 per conversion | 1 | 0.9 to 1.1 | schematic | pass |
+| resets | ss_3v0_125c iph=100n | 1 per conversion | 1 per conversion | 1 | 0.9 to 1.1 | schematic | pass |
+| resets | ss_3v0_125c iph=50n | 1 per conversion | 1 per conversion | 1 | 0.9 to 1.1 | schematic | pass |
+| resets | ff_3v6_m40c iph=100n | 1 per conversion | 1 per conversion | 1 | 0.9 to 1.1 | schematic | pass |
+| resets | ff_3v6_m40c iph=50n | 1 per conversion | 1 per conversion | 1 | 0.9 to 1.1 | schematic | pass |
 
-14 predictions: 14 pass, 0 fail. 0 measurements not predicted.
+26 predictions: 26 pass, 0 fail. 0 measurements not predicted.
 
 Not compared, left out by -rows: leakage.

@@ -1,6 +1,6 @@
 # Simulation cost
 
-The plan budgets 40 ms of CPU per simulated clock period for the extracted converter and asks for the plan to be revisited above 50 ms. The first clocked cell is `lfc_comparator`, and it alone costs several times that.
+The plan first budgeted 40 ms of CPU per simulated clock period for the extracted converter and asked for the plan to be revisited above 50 ms. The first clocked cell, `lfc_comparator`, alone cost several times that, and the plan now allows 200 ms (goal 150 ms). The converter's figure is in the section "Converter" below.
 
 ## Comparator and proxy
 
@@ -33,6 +33,22 @@ The kit's non-RF hv PSP cards carry a bulk resistance network (`rbulko`, `rwello
 * `reltol=1e-4` in `[spice]` of `signoff/lfc.toml`. With the default tolerance 1 of 120 ramp runs still aborted. `trtol=50` was added later (see above).
 
 With all three, 120 offset runs of the sized comparator finished without an abort. Most of the cost sits in the four clock edges of each period.
+
+## Converter
+
+`make study-cost` also runs `benches/cost_converter.sp`, 100 clock periods at 100 nA with two resets, on the converter as the sign-off simulates it before its own layout: the schematic's top level over the four extracted cells (`build/study/lfc_converter.spice`, 62 transistors, of which the comparator holds 34 with its dummies). The plan's budget is 200 ms of CPU per clock period at tt on one thread, with 150 ms as the goal.
+
+| Attempt | Netlist and options | Per clock period | Time points a period |
+|---|---|---|---|
+| 1, first design | comparator, control and integrator extracted, clock generator's schematic, control without its MIMs, one pacer, Sparse | 408 ms | 154 |
+| 2, KLU | the same netlist, `klu` added to the options | 245 ms | 154 |
+| 3, as built | all four cells extracted, the divider's MIMs, `xmu=0.4`, a second pacer, Sparse | 614 ms | 214 |
+
+Attempt 2 was cheaper because ngspice's Sparse solver spent about half of every point factoring the matrix of the comparator's rc network (12.7 s of 27.3 s in a 60-period run), and KLU cut that to 5.0 s. But converter runs with KLU stopped with a time step too small at tt and at ff_3v6_m40c in the reset-count bench, and the last run of the cost deck with KLU and the measures of attempt 3 stopped at 99 us, so KLU is not used. Attempt 3 is the design that runs at all six points of the reset-count row (see "In the converter" in `doc/design.md`). The second pacer adds four breakpoints after every clock edge, which raised the time points a period from 154 to 214. The same deck with the first design's bench and options (one pacer, no `xmu`) stopped at the first clock edge on the final netlist.
+
+Two probes on the prototype of attempt 1 show where the cost sits. The comparator extracted with `parasitics = "c"` instead of `rc` cost 196 ms a period, against 408 ms, with nearly the same time points, so the wire resistance of the comparator alone doubles the cost. Ideal phases in place of the clock generator cut the cost by 12 %. The control cell's 16 transistors switch only at a reset, but they are evaluated at every time point like the rest.
+
+Every figure in this section is from single runs on 2026-12-24 on this machine (8 cores, ngspice 45). Attempt 3 ran with three other single-thread runs on an otherwise idle machine. The budget row stays in `signoff/pending` with 614 ms as the figure of the design that runs. Bringing it under 200 ms needs a comparator whose extracted netlist is cheaper to factor, or fewer time points per edge, and that is a change to a signed-off cell.
 
 ## Consequence for the plan
 
