@@ -375,9 +375,9 @@ foreach cap {CNOR CLB CS CA CB CQA CQB CTB CDA CTR CAB CQQ} {
 # R_on is the NOR's NMOS that pulls the falling phase low, C_d the MIM plus the gates of
 # the other NOR, V_sw the threshold of the delayed input with the clock input low, and
 # t_rise the time for the gate to lift the phase's load to VDD/2 once the threshold is
-# passed. rppd varies by 10 % and the MIM by 10 % over the passives'
-# corners, against a factor of two or more for a gate delay, so the RC part carries
-# the gap. The resistor is drawn at its least width.
+# passed. rppd varies by 10 % and the MIM by 10 % over the passives' corners, against a
+# factor of two or more for a gate delay, so the RC part carries the gap. The resistor
+# is drawn at its least width.
 set gap_min 20e-9
 set gap_max 50e-9
 # The aim at tt sits below the range's geometric centre (31.6 ns), because the estimate
@@ -390,8 +390,7 @@ set nor_n {w 0.5 l 0.45 ng 1}
 set rsh {typ 260.0 bcs 234.0 wcs 286.0}
 set cap_scale {typ 1.0 bcs 0.9 wcs 1.1}
 
-# Load of one phase: the comparator's enable gate (MEP and MEN) and the other NOR's
-# clock-side input of this generator, plus wiring
+# Wiring on one phase
 set c_phase_wire 20e-15
 
 proc corner_passives {spec corner} {
@@ -406,11 +405,11 @@ proc stack_current {table vdd nor_p v} {
     set l [dict get $nor_p l]
     set w [dict get $nor_p w]
     set out [expr {$vdd / 2.0}]
-    set equation [list apply [list {table vdd l w out v x} {
+    set equation [list apply [list {table vdd l out v x} {
         set upper [by_vgs sg13_hv_pmos $table $l [expr {max($vdd - $x, 0.05)}] 0 $vdd]
         set lower [by_vgs sg13_hv_pmos $table $l [expr {max($x - $out, 0.05)}] [expr {$vdd - $x}] [expr {$x - $v}]]
         expr {[dict get $upper id_w] - [dict get $lower id_w]}
-    } [namespace current]] $table $vdd $l $w $out $v]
+    } [namespace current]] $table $vdd $l $out $v]
     set x [solve stack_node $equation [expr {max($out + 0.05, $vdd - 1.5)}] [expr {$vdd - 0.05}] -tolerance 1e-5]
     set lower [by_vgs sg13_hv_pmos $table $l [expr {$x - $out}] [expr {$vdd - $x}] [expr {$x - $v}]]
     expr {[dict get $lower id_w] * $w}
@@ -424,7 +423,7 @@ proc nor_threshold {table vdd nor_p nor_n} {
     solve nor_threshold $equation 0.8 [expr {$vdd / 2.0}] -tolerance 1e-5
 }
 
-proc gap_estimate {spec corner r_per_um l_res side nor_p nor_n c_phase_wire rsh cap_scale w_res} {
+proc gap_estimate {spec corner l_res side nor_p nor_n c_phase_wire rsh cap_scale w_res} {
     set table [table_corner $corner]
     set vdd [dict get $spec corners $corner vdd]
     lassign [corner_passives $spec $corner] res cap
@@ -438,7 +437,9 @@ proc gap_estimate {spec corner r_per_um l_res side nor_p nor_n c_phase_wire rsh 
     set c_d [expr {[dict get $cap_scale $cap] * [mim_unit $side] + $c_gates}]
     set rc_part [expr {($r + $r_on) * $c_d * log($vdd / $v_sw)}]
 
-    # the comparator's MEP (2/0.4) and MEN (1/0.45) and this generator's other NOR input
+    # Load of the phase: the comparator's MEP (2/0.4) and MEN (1/0.45), wiring, and the
+    # gates of one NOR input, which the phase does not drive. The delay resistor's own
+    # capacitance, of the same order, is left out.
     set enable_p [by_vgs sg13_hv_pmos $table 0.4 [expr {$vdd / 2.0}] 0 [expr {$vdd / 2.0}]]
     set enable_n [by_vgs sg13_hv_nmos $table 0.45 [expr {$vdd / 2.0}] 0 [expr {$vdd / 2.0}]]
     set c_phase [expr {[dict get $enable_p cgg_w] * (2.0 + [dict get $nor_p w])
@@ -462,16 +463,14 @@ proc gap_estimate {spec corner r_per_um l_res side nor_p nor_n c_phase_wire rsh 
 
 # Resistor length for the aimed gap at tt, by bisection on the estimate
 set gap_equation [list apply [list {spec nor_p nor_n c_phase_wire rsh cap_scale w_res side aim l_res} {
-    expr {[dict get [gap_estimate $spec tt 0 $l_res $side $nor_p $nor_n $c_phase_wire $rsh $cap_scale $w_res] gap] - $aim}
+    expr {[dict get [gap_estimate $spec tt $l_res $side $nor_p $nor_n $c_phase_wire $rsh $cap_scale $w_res] gap] - $aim}
 } [namespace current]] $spec $nor_p $nor_n $c_phase_wire $rsh $cap_scale $w_res $side_delay $gap_aim]
 set l_res [solve gap_length $gap_equation 5.0 200.0 -tolerance 1e-3]
 set l_res [expr {round($l_res * 2.0) / 2.0}]
 
-set gaps {}
 foreach corner $ci_corners {
-    set estimate [gap_estimate $spec $corner 0 $l_res $side_delay $nor_p $nor_n $c_phase_wire $rsh $cap_scale $w_res]
+    set estimate [gap_estimate $spec $corner $l_res $side_delay $nor_p $nor_n $c_phase_wire $rsh $cap_scale $w_res]
     set gap [dict get $estimate gap]
-    dict set gaps $corner $gap
     note [format "clock generator at %s: R %.1f kohm + %.1f kohm, C %.0f fF, threshold %.2f V, rise %.1f ns, gap %.1f ns" \
             $corner [expr {[dict get $estimate r] / 1e3}] [expr {[dict get $estimate r_on] / 1e3}] \
             [expr {[dict get $estimate c_d] * 1e15}] [dict get $estimate v_sw] [expr {[dict get $estimate t_rise] * 1e9}] \

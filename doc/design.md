@@ -167,7 +167,7 @@ The recipe estimates each gap as `(R + R_on) C ln(VDD / V_sw) + t_rise` (see `re
 | sf_3v0_125c | 31.84 | 31.46 |
 | fs_3v6_m40c | 31.09 | 30.97 |
 
-Every gap lies within 20 to 50 ns, and the two gaps differ by at most 0.45 ns. The recipe predicted 30.0, 39.2 and 23.2 ns at the three CI corners. A first version without the resistors, which delayed through long-channel gates alone, gave 6.9 to 15.9 ns over seven of these corners, a spread of 2.3 against the 2.5 that the range allows.
+Every gap lies within 20 to 50 ns, and the two gaps differ by at most 0.45 ns. The sign-off notes that the gap bench's operating point converged only through ngspice's transient fallback, which may leave a node unsettled at the start. The bench measures the third clock period, long after the delay nodes (time constant about 30 ns) have settled. The recipe predicted 30.0, 39.2 and 23.2 ns at the three CI corners. A first version without the resistors, which delayed through long-channel gates alone, gave 6.9 to 15.9 ns over seven of these corners, a spread of 2.3 against the 2.5 that the range allows.
 
 ### Clock generator layout
 
@@ -195,7 +195,7 @@ These measures were tried on the schematic netlists, one run at each point. All 
 | 97 fF on `mb` and `s` only, with `xmu=0.4` | 6 | 0 | 0 |
 | MIM on `mb`, `s` and `clkb`, `xmu=0.4`, one pacer | 6 | 0 | 1 (ff_3v6_m40c, 50 nA) |
 
-A run with ideal phases in place of the clock generator passed at ff_3v6_m40c with no other change, so the stops come from steps that leap across the phase edges that the clock generator makes inside the cell, where no source sets a breakpoint. The design keeps the last-but-one row: `CM` and `CS` (8 by 8 um MIM each) on the divider's nodes, `xmu=0.4` in `[spice]` of `signoff/lfc.toml`, and a second pacer in the converter's benches that puts breakpoints 15 to 45 ns after every clock edge. The sign-off run with these measures then met one pulse and one toggle per conversion at all six points, on the schematics. The control cell with its MIMs measures 21.2 by 9.2 um, with both units over the transistors.
+A run with ideal phases in place of the clock generator passed at ff_3v6_m40c with no other change, so the stops come from steps that leap across the phase edges that the clock generator makes inside the cell, where no source sets a breakpoint. The design keeps the last-but-one row: `CM` and `CS` (8 by 8 um MIM each) on the divider's nodes, `xmu=0.4` in `[spice]` of `signoff/lfc.toml`, and a second pacer in the converter's benches that puts breakpoints 15 to 45 ns after every clock edge. The sign-off run with these measures then met one pulse and one toggle per conversion at all six points, on the schematics. `xmu` applies to every simulation of the configuration. Between the sign-off runs before and after it, the own offset rows' mean minus and plus 3 sigma moved by at most 0.074 mV (offset_bias_low at ff_3v6_m40c), so a few of the search's 0.5 mV decisions changed. The nominal offset row was not compared between the two runs. The control cell with its MIMs measures 21.2 by 9.2 um, with both units over the transistors.
 
 ## Rules for parts not built yet
 

@@ -50,6 +50,8 @@ Two probes on the prototype of attempt 1 show where the cost sits. The comparato
 
 Every figure in this section is from single runs on 2026-12-24 on this machine (8 cores, ngspice 45). Attempt 3 ran with three other single-thread runs on an otherwise idle machine. The budget row stays in `signoff/pending` with 614 ms as the figure of the design that runs. Bringing it under 200 ms needs a comparator whose extracted netlist is cheaper to factor, or fewer time points per edge, and that is a change to a signed-off cell.
 
+`.ci/run` on a clean clone of this change (commit 4e48864, 8 cores, empty HOME) ran green in 10 min 36 s. Its lfc spec stage, now with the gap and reset-count benches, took 246 s and its faults 247 s. The 2-core run was not repeated for this change.
+
 ## Consequence for the plan
 
 The proxy is about fourteen times the plan's 40 ms per period. At 580 ms the gain bench (about 2,200 periods) needs 21 CPU-minutes per corner for the always-switching part alone, and the INL short form (about 16,000 periods) 155. The budget of the plan does not hold, so it must be revisited before the converter's benches are written. This is listed in `signoff/pending`.
