@@ -54,4 +54,4 @@ Every figure in this section is from single runs on 2026-12-24 on this machine (
 
 ## Consequence for the plan
 
-The proxy is about fourteen times the plan's 40 ms per period. At 580 ms the gain bench (about 2,200 periods) needs 21 CPU-minutes per corner for the always-switching part alone, and the INL short form (about 16,000 periods) 155. The budget of the plan does not hold, so it must be revisited before the converter's benches are written. This is listed in `signoff/pending`.
+The proxy first measured about fourteen times the plan's old 40 ms per period, and the plan was revised to 200 ms. The converter as built costs 614 ms. At that rate the gain short form (about 420 periods) needs about 4.3 CPU-minutes per corner, and the INL short form (about 5,000 periods) about 51, which would take the INL row alone past the plan's 25 minutes of CI on 8 cores. The converter's layout and its gain and INL benches must therefore come with a cheaper comparator or fewer time points per clock edge. This is listed in `signoff/pending` (`plan:budget`).
