@@ -73,6 +73,19 @@ proc cut {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# An inverter's output: drains joined on Metal1 over the last REACH um of the NMOS's
+# drain, up to its Metal3 track, which runs to the east edge
+proc driver_output {nmos pmos reach track} {
+    lassign [row_x $nmos] x0 x1
+    set x0 [expr {$x1 - $reach}]
+    wire metal1 $x0 [expr {[row_y $nmos 1] - 0.15}] $x1 [expr {[row_y $pmos -1] + 0.13}]
+    set xv [expr {($x0 + $x1) / 2.0}]
+    cut via1 $xv $track
+    wire metal2 [expr {$xv - 0.25}] [expr {$track - 0.15}] [expr {$xv + 0.25}] [expr {$track + 0.15}]
+    cut via2 $xv $track
+    wire metal3 [expr {$xv - 0.15}] [expr {$track - 0.15}] $::width [expr {$track + 0.15}]
+}
+
 # gate stub to a Metal3 track
 proc stub {name track} {
     global devices
@@ -250,14 +263,7 @@ wire metal2 $x0 [expr {$yn2 - 0.115}] $x1 [expr {$yp1 + 0.115}]
 wire metal2 0 [expr {$y_mid - 0.15}] $x1 [expr {$y_mid + 0.15}]
 
 # RSTB
-lassign [row_x MD1N] x0 x1
-set x0 [expr {$x1 - 0.7}]
-wire metal1 $x0 [expr {[row_y MD1N 1] - 0.15}] $x1 [expr {[row_y MD1P -1] + 0.13}]
-set xv [expr {($x0 + $x1) / 2.0}]
-cut via1 $xv $y_rstb
-wire metal2 [expr {$xv - 0.25}] [expr {$y_rstb - 0.15}] [expr {$xv + 0.25}] [expr {$y_rstb + 0.15}]
-cut via2 $xv $y_rstb
-wire metal3 [expr {$xv - 0.15}] [expr {$y_rstb - 0.15}] $width [expr {$y_rstb + 0.15}]
+driver_output MD1N MD1P 0.7 $y_rstb
 lassign [pad_x MD2P metal2] x0 x1
 wire metal2 $x0 [expr {$yn2 - 0.115}] $x1 [expr {$yp1 + 0.115}]
 cut via2 [expr {($x0 + $x1) / 2.0}] $y_rstb
@@ -265,14 +271,7 @@ stub MM3 $y_rstb
 stub MS2 $y_rstb
 
 # RST
-lassign [row_x MD2N] x0 x1
-set x0 [expr {$x1 - 0.6}]
-wire metal1 $x0 [expr {[row_y MD2N 1] - 0.15}] $x1 [expr {[row_y MD2P -1] + 0.13}]
-set xv [expr {($x0 + $x1) / 2.0}]
-cut via1 $xv $y_rst
-wire metal2 [expr {$xv - 0.25}] [expr {$y_rst - 0.15}] [expr {$xv + 0.25}] [expr {$y_rst + 0.15}]
-cut via2 $xv $y_rst
-wire metal3 [expr {$xv - 0.15}] [expr {$y_rst - 0.15}] $width [expr {$y_rst + 0.15}]
+driver_output MD2N MD2P 0.6 $y_rst
 stub MM2 $y_rst
 lassign [pad_x MS3 metal2] x0 x1
 wire metal2 $x0 [expr {$yn2 - 0.115}] $step_x1 [expr {$yn2 + 0.115}]

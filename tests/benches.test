@@ -8,27 +8,7 @@ file mkdir $scratch
 
 # Helpers
 
-# Runs DECK on the stand-in NETLIST at tt, 3.3 V and 27 C in its own folder and returns
-# the exit status, the last line that study.sh printed and the ngspice log.
-proc study {name deck netlist args} {
-    set folder $::scratch/$name
-    set status 0
-    if {[catch {exec sh tool/study.sh $folder $deck $::cases/$netlist tt 3.3 27 {*}$args 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        set status [lindex $code 2]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    set log ""
-    if {[file readable $folder/run.log]} {
-        set handle [open $folder/run.log]
-        set log [read $handle]
-        close $handle
-    }
-    list $status [lindex [split [string trim $output] \n] end] $log
-}
+source tests/bench_runs.tcl
 
 # Every number that the log prints for NAME, by print or by meas, in order
 proc figures {log name} {
@@ -39,18 +19,6 @@ proc figures {log name} {
         }
     }
     return $values
-}
-
-proc bench_run {name deck netlist args} {
-    lassign [study $name $deck $netlist {*}$args] status line log
-    if {$status != 0} {
-        error "$name: $line"
-    }
-    return $log
-}
-
-proc lines_matching {log pattern} {
-    llength [lsearch -all -regexp [split $log \n] $pattern]
 }
 
 # Gaps in ns after PHI1 and after PHI2, in the order printed

@@ -10,27 +10,7 @@ file mkdir $scratch
 
 # Helpers
 
-# Runs DECK on the stand-in NETLIST at tt, 3.3 V and 27 C in its own folder and returns
-# the exit status, the last line that study.sh printed and the ngspice log.
-proc study {name deck netlist args} {
-    set folder $::scratch/$name
-    set status 0
-    if {[catch {exec sh tool/study.sh $folder $deck $::cases/$netlist tt 3.3 27 {*}$args 2>@1} output options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {
-            return -options $options $output
-        }
-        set status [lindex $code 2]
-        regsub {\n?child process exited abnormally$} $output {} output
-    }
-    set log ""
-    if {[file readable $folder/run.log]} {
-        set handle [open $folder/run.log]
-        set log [read $handle]
-        close $handle
-    }
-    list $status [lindex [split [string trim $output] \n] end] $log
-}
+source tests/bench_runs.tcl
 
 # The one number that the log prints for NAME
 proc printed {log name} {
@@ -45,27 +25,15 @@ proc printed {log name} {
     return $value
 }
 
-proc offset_run {name deck netlist args} {
-    lassign [study $name $deck $netlist {*}$args] status line log
-    if {$status != 0} {
-        error "$name: $line"
-    }
-    return $log
-}
-
 # Bits and offset in mV of the search bench
 proc sar {name netlist args} {
-    set log [offset_run $name benches/offset.sp $netlist {*}$args]
+    set log [bench_run $name benches/offset.sp $netlist {*}$args]
     list [expr {round([printed $log bits])}] [format %.1f [printed $log offset_mv]]
 }
 
 # Offset in mV of the ramp bench, unrounded
 proc ramp {name netlist args} {
-    printed [offset_run $name benches/offset_ramp.sp $netlist {*}$args] offset_mv
-}
-
-proc lines_matching {log pattern} {
-    llength [lsearch -all -regexp [split $log \n] $pattern]
+    printed [bench_run $name benches/offset_ramp.sp $netlist {*}$args] offset_mv
 }
 
 # Same offset in both phases

@@ -97,4 +97,13 @@ test study-9 {a passives corner that is not typ, bcs or wcs fails} -body {
     }
 } -result {2 {study: RES and CAP must each be typ, bcs or wcs}}
 
+test study-9b {a garbled MIM corner fails as well} -body {
+    set ::env(CAP) wcs2
+    try {
+        study $scratch/nine_b benches/latch_delay.sp tests/cases/study/cells.spice tt 3.3 27
+    } finally {
+        unset ::env(CAP)
+    }
+} -result {2 {study: RES and CAP must each be typ, bcs or wcs}}
+
 cleanupTests

@@ -17,10 +17,12 @@ shift 6
 [ -n "$PDK_ROOT" ] || { echo "study: PDK_ROOT is not set"; exit 1; }
 [ -s "$deck" ] || { echo "study: no deck $deck"; exit 1; }
 [ -s "$netlist" ] || { echo "study: no netlist $netlist"; exit 1; }
-case "${RES:-typ} ${CAP:-typ}" in
-    typ\ typ|typ\ bcs|typ\ wcs|bcs\ typ|bcs\ bcs|bcs\ wcs|wcs\ typ|wcs\ bcs|wcs\ wcs) ;;
-    *) echo "study: RES and CAP must each be typ, bcs or wcs"; exit 2 ;;
-esac
+for passives in "${RES:-typ}" "${CAP:-typ}"; do
+    case $passives in
+        typ|bcs|wcs) ;;
+        *) echo "study: RES and CAP must each be typ, bcs or wcs"; exit 2 ;;
+    esac
+done
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 rm -rf "$dir"
 mkdir -p "$dir"

@@ -2,6 +2,8 @@
 # Types out xschem/lfc_comparator.sch from the device list below; lofty-pulse schematics then writes the sizes
 import sys
 
+from lfc_logic import schematic
+
 PINS = [("INP", "ipin"), ("INN", "ipin"), ("PHI1", "ipin"), ("PHI2", "ipin"), ("IBIAS", "iopin"),
         ("TRIP", "opin"), ("VDD", "iopin"), ("VSS", "iopin")]
 
@@ -57,40 +59,9 @@ DEVICES = [
 ]
 
 
-def label(x, y, net, index):
-    return f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{index} sig_type=std_logic lab={net}}}"
-
-
 def main():
-    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
-             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}",
-             "T {Clocked comparator: PMOS preamplifier, latch enabled by PHI1 or PHI2. "
-             "Typed out by xschem/lfc_comparator.py} 40 -900 0 0 0.4 0.4 {}"]
-    for index, (name, kind) in enumerate(PINS):
-        lines.append(f"C {{devices/{kind}.sym}} 80 {-800 + 30 * index} 0 0 {{name=p{index + 1} lab={name}}}")
-    count = 0
-    for index, device in enumerate(DEVICES):
-        x = 300 + (index % 8) * 160
-        y = -700 + (index // 8) * 140
-        name, kind = device[0], device[1]
-        if kind == "mim":
-            plus, minus = device[2], device[3]
-            lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w=8u l=8u m=1 "
-                         f"spiceprefix=X}}")
-            for dy, net in ((-30, plus), (30, minus)):
-                count += 1
-                lines.append(label(x, y + dy, net, count))
-            continue
-        drain, gate, source, bulk = device[2:]
-        model = f"sg13_hv_{kind}"
-        lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} l=1u w=1u ng=1 m=1 model={model} "
-                     f"spiceprefix=X}}")
-        # pin places of the kit symbols: the NMOS drain is on top, the PMOS drain at the bottom
-        top, bottom = (drain, source) if kind == "nmos" else (source, drain)
-        for dx, dy, net in ((20, -30, top), (-20, 0, gate), (20, 30, bottom), (20, 0, bulk)):
-            count += 1
-            lines.append(label(x + dx, y + dy, net, count))
-    sys.stdout.write("\n".join(lines) + "\n")
+    sys.stdout.write(schematic("Clocked comparator: PMOS preamplifier, latch enabled by PHI1 or PHI2. "
+                               "Typed out by xschem/lfc_comparator.py", PINS, DEVICES))
 
 
 if __name__ == "__main__":

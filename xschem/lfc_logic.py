@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-# Types out xschem/lfc_clockgen.sch or xschem/lfc_control.sch from the device lists below;
-# lofty-pulse schematics then writes the sizes
+# Types out xschem/lfc_clockgen.sch or xschem/lfc_control.sch from the device lists below, with the
+# writer that xschem/lfc_comparator.py uses too; lofty-pulse schematics then writes the sizes
 import sys
 
 CELLS = {
@@ -65,26 +65,26 @@ def label(x, y, net, index):
     return f"C {{devices/lab_pin.sym}} {x} {y} 0 0 {{name=l{index} sig_type=std_logic lab={net}}}"
 
 
-def schematic(cell):
-    spec = CELLS[cell]
+def schematic(title, pins, devices):
+    """The schematic's text: pins in a column, devices on a grid, every terminal labelled with its net."""
     lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}",
              'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}', "V {}", "S {}", "E {}",
-             f"T {{{spec['title']}. Typed out by xschem/lfc_logic.py}} 40 -900 0 0 0.4 0.4 {{}}"]
-    for index, (name, kind) in enumerate(spec["pins"]):
+             f"T {{{title}}} 40 -900 0 0 0.4 0.4 {{}}"]
+    for index, (name, kind) in enumerate(pins):
         lines.append(f"C {{devices/{kind}.sym}} 80 {-800 + 30 * index} 0 0 {{name=p{index + 1} lab={name}}}")
     count = 0
-    for index, device in enumerate(spec["devices"]):
+    for index, device in enumerate(devices):
         x = 300 + (index % 8) * 160
         y = -700 + (index // 8) * 140
         name, kind = device[0], device[1]
         if kind == "mim":
             lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name} model=cap_cmim w=8u l=8u m=1 "
                          f"spiceprefix=X}}")
-            pins = ((0, -30, device[2]), (0, 30, device[3]))
+            places = ((0, -30, device[2]), (0, 30, device[3]))
         elif kind == "rppd":
             lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name} w=0.5u l=1u model=rppd "
                          f"body={device[4]} spiceprefix=X b=0 m=1}}")
-            pins = ((0, -30, device[2]), (0, 30, device[3]))
+            places = ((0, -30, device[2]), (0, 30, device[3]))
         else:
             drain, gate, source, bulk = device[2:]
             model = f"sg13_hv_{kind}"
@@ -92,8 +92,8 @@ def schematic(cell):
                          f"model={model} spiceprefix=X}}")
             # pin places of the kit symbols: the NMOS drain is on top, the PMOS drain at the bottom
             top, bottom = (drain, source) if kind == "nmos" else (source, drain)
-            pins = ((20, -30, top), (-20, 0, gate), (20, 30, bottom), (20, 0, bulk))
-        for dx, dy, net in pins:
+            places = ((20, -30, top), (-20, 0, gate), (20, 30, bottom), (20, 0, bulk))
+        for dx, dy, net in places:
             count += 1
             lines.append(label(x + dx, y + dy, net, count))
     return "\n".join(lines) + "\n"
@@ -102,7 +102,8 @@ def schematic(cell):
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in CELLS:
         sys.exit(f"usage: lfc_logic.py {{{'|'.join(CELLS)}}}")
-    sys.stdout.write(schematic(sys.argv[1]))
+    cell = CELLS[sys.argv[1]]
+    sys.stdout.write(schematic(f"{cell['title']}. Typed out by xschem/lfc_logic.py", cell["pins"], cell["devices"]))
 
 
 if __name__ == "__main__":
