@@ -1,4 +1,4 @@
-# lfc_clockgen: NOR pair and rppd combs under the two MIMs, top plates dropped between them
+# lfc_clockgen: NOR pair between the two MIMs, the two delay resistors across the cell below it
 
 random seed 1
 drc off
@@ -16,6 +16,16 @@ proc mos {type name x y size extra} {
     set shift [expr {$type eq "nmos" ? 0.095 : 0.0}]
     place sg13g2::sg13_hv_$type $name $x [expr {$y + $shift}] [list w [dict get $size w] \
             l [dict get $size l] nf [dict get $size ng] guard 0 {*}$extra]
+}
+
+# Kit device turned a quarter clockwise, centred on x y
+proc place_across {generator name x y params} {
+    box values 0 0 0 0
+    magic::gencell $generator $name {*}$params
+    select cell $name
+    clockwise 90
+    lassign [box values] x0 y0 x1 y1
+    move to [um [expr {$x - ($x1 - $x0) / 2.0}]] [um [expr {$y - ($y1 - $y0) / 2.0}]]
 }
 
 proc via1_at {x y} {
@@ -197,35 +207,27 @@ dict for {key rows} $gate_rows {
     dict lappend ends $net $x
 }
 
-# Each resistor is split evenly into four straight pieces in series, which LVS merges back
-# into one. They are joined on Metal1 at alternate ends, so both terminals face the tracks.
-set pieces 4
-set piece_pitch 1.0
-set comb_top [expr {[dict get $track PHI2] + 0.155}]
-foreach {name terminal_a terminal_b start} [list \
-        R1 PHI1 d1 [expr {[col 0] - 2.6 - ($pieces - 1) * $piece_pitch}] \
-        R2 d2 PHI2 [expr {[col 5] + 2.0}]] {
+# Each resistor is one straight rppd body along x, R1 above R2. We never split one into
+# pieces joined in metal, because ngspice stopped with a time step too small at such a joint
+# at the fast cold corners. R2's risers step inward to pass R1's heads.
+set resistor_y [expr {$ptap0 - 1.5}]
+set riser_step 0.7
+foreach {name west_net east_net y step} [list \
+        R1 d1 PHI1 $resistor_y 0 \
+        R2 d2 PHI2 [expr {$resistor_y - 1.5}] $riser_step] {
     set size [dict get $sizes $name]
-    set length [expr {[dict get $size l] / $pieces}]
+    set length [dict get $size l]
+    if {$length / 2.0 + 0.61 > $width / 2.0 - 0.31} {error "$name of $length um does not fit across the cell"}
+    place_across sg13g2::rppd $name [expr {$width / 2.0}] $y [list w [dict get $size w] l $length bar 0 guard 0 vias 0]
     set head [expr {$length / 2.0 + 0.24}]
-    set yc [expr {$comb_top - $length / 2.0 - 0.43}]
-    if {$yc - $length / 2.0 - 0.43 < 1.25} {error "$name pieces of $length um come within EXTB.c of the VSS rail tap"}
-    for {set piece 0} {$piece < $pieces} {incr piece} {
-        set x [expr {$start + $piece * $piece_pitch}]
-        place sg13g2::rppd ${name}_$piece $x $yc [list w [dict get $size w] l $length bar 0 guard 0 vias 0]
-        if {$piece > 0} {
-            set y [expr {$piece % 2 ? $yc - $head : $yc + $head}]
-            rect metal1 [expr {$x - $piece_pitch - 0.23}] [expr {$y - 0.145}] [expr {$x + 0.23}] [expr {$y + 0.145}]
-        }
-    }
-    set top [expr {$yc + $head}]
-    foreach net [list $terminal_a $terminal_b] x [list $start [expr {$start + ($pieces - 1) * $piece_pitch}]] {
-        set y [dict get $track $net]
-        rect via1 [expr {$x - 0.18}] [expr {$top - 0.14}] [expr {$x + 0.18}] [expr {$top + 0.14}]
-        rect metal2 [expr {$x - 0.18}] [expr {$top - 0.185}] [expr {$x + 0.18}] [expr {$top + 0.25}]
-        rect metal2 [expr {$x - 0.1}] $top [expr {$x + 0.1}] [expr {$y + 0.15}]
-        via2_at $x $y
-        dict lappend ends $net $x
+    foreach net [list $west_net $east_net] x [list [expr {$width / 2.0 - $head}] [expr {$width / 2.0 + $head}]] side {1 -1} {
+        set riser [expr {$x + $side * $step}]
+        rect via1 [expr {$x - 0.14}] [expr {$y - 0.18}] [expr {$x + 0.14}] [expr {$y + 0.18}]
+        rect metal2 [expr {min($x, $riser) - 0.185}] [expr {$y - 0.18}] [expr {max($x, $riser) + 0.185}] [expr {$y + 0.18}]
+        set track_y [dict get $track $net]
+        rect metal2 [expr {$riser - 0.1}] $y [expr {$riser + 0.1}] [expr {$track_y + 0.15}]
+        via2_at $riser $track_y
+        dict lappend ends $net $riser
     }
 }
 
@@ -258,10 +260,9 @@ foreach hole $plate_holes {
     rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# p-tap up to the plane, in the gap where no MIM is above
-foreach x [list [expr {$east1 + 1.1}] [expr {$west2 - 1.1}]] {
-    via_stack [expr {$x - 0.2}] [expr {$ptap0 + 0.1}] [expr {$x + 0.2}] [expr {$ptap1 - 0.1}] 1 5
-}
+# p-tap down to the VSS rail on a Metal2 sheet under the nmos row, across both resistors
+rect metal2 $ptap_west 0 $ptap_east $ptap1
+rect via1 [expr {$ptap_west + 0.2}] [expr {$ptap0 + 0.1}] [expr {$ptap_east - 0.2}] [expr {$ptap1 - 0.1}]
 
 # Metal3 tracks from the westmost to the eastmost end; the ports run out to the edges
 dict lappend ends CLK 0.15
@@ -274,7 +275,7 @@ foreach net $track_nets {
             [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] [expr {$y + 0.15}]
 }
 
-# rails on Metal1 and Metal2; the VSS rail is also the substrate tie and holds up the plane
+# rails on Metal1 and Metal2, the VSS rail also tapping the substrate
 foreach {y0 y1} [list 0 0.8 [expr {$height - 0.8}] $height] {
     rect metal1 0 $y0 $width $y1
     rect metal2 0 $y0 $width $y1
@@ -282,9 +283,10 @@ foreach {y0 y1} [list 0 0.8 [expr {$height - 0.8}] $height] {
 }
 rect psd 0.3 0.1 [expr {$width - 0.3}] 0.7
 rect psc 0.45 0.25 [expr {$width - 0.45}] 0.55
-for {set x 2.0} {$x < $width - 1.0} {set x [expr {$x + 4.0}]} {
-    via_stack [expr {$x - 0.2}] 0.1 [expr {$x + 0.2}] 0.5 2 5
-}
+
+# The Metal5 plane is tied to the rail by this one stack only. More ties would put the plane
+# in parallel with the rail and let supply current flow under the MIMs.
+via_stack [expr {$mid - 1.0}] 0.1 [expr {$mid + 1.0}] 0.5 2 5
 
 # ports on the edges
 set clk [dict get $track CLK]
