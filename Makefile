@@ -20,9 +20,10 @@ JOBS ?= $(shell nproc)
 TABLE_CORNERS := tt_m40 tt_27 tt_125 ss_m40 ss_27 ss_125 ff_m40 ff_27 ff_125
 TABLES := $(TABLE_CORNERS:%=build/tables/%.tsv)
 RECIPES := lfc
+comma := ,
 
 .PHONY: all test unit tables size resize check-regen netlist layout check-spec check-guard signoff \
-	pending study-switch study-cost study-latch study-gap compare clean
+	pending study-switch study-cost study-latch study-gap study-converter compare clean
 
 all: check-regen netlist layout check-spec check-guard signoff compare
 
@@ -182,11 +183,12 @@ study-cost: build/extracted/lfc_comparator.spice build/study/lfc_converter.spice
 	@dir=build/study/cost/cost_converter; \
 	tool/study.sh -o "$(SPICE_OPTIONS)" $$dir benches/cost_converter.sp build/study/lfc_converter.spice tt 3.3 27 || exit 1; \
 	points=$$(awk '/^points =/ {print $$3}' $$dir/run.log); \
-	[ -n "$$points" ] || { echo "study-cost: no time points in $$dir/run.log"; exit 1; }; \
+	iterations=$$(awk '/^Transient iterations =/ {print $$4}' $$dir/run.log); \
+	[ -n "$$points" ] && [ -n "$$iterations" ] || { echo "study-cost: no time points or iterations in $$dir/run.log"; exit 1; }; \
 	devices=$$(grep -ci '^x.* sg13_hv_[np]mos ' build/study/lfc_converter.spice); \
-	awk -v points=$$points -v devices=$$devices '{ cpu = $$1 + $$2; \
-		printf "%-26s CPU %6.1f s for 100 periods, %5.0f ms a period, %d transistors, %.0f time points a period\n", \
-			"converter, extracted cells", cpu, cpu * 10, devices, points / 100 }' $$dir/cpu.txt
+	awk -v points=$$points -v iterations=$$iterations -v devices=$$devices '{ cpu = $$1 + $$2; \
+		printf "%-26s CPU %6.1f s for 100 periods, %5.0f ms a period, %d transistors, %.0f time points and %.0f iterations a period\n", \
+			"converter, extracted cells", cpu, cpu * 10, devices, points / 100, iterations / 100 }' $$dir/cpu.txt
 
 # Decision delay of the extracted comparator at the slow corner for two input steps; the
 # difference over ln 10 is the latch's regeneration time constant
@@ -204,20 +206,20 @@ study-latch: build/extracted/lfc_comparator.spice
 	@awk '{ delay[NR] = $$2; printf "step %5.1f mV: decision %6.2f ns after the enable edge\n", $$1 * 1000, $$2 } \
 		END { printf "regeneration time constant %.2f ns\n", (delay[1] - delay[2]) / log(10) }' build/study/latch/delays
 
-# Non-overlap gaps of the extracted clock generator, loaded by the extracted comparator, at
-# every corner of signoff/lfc.toml and signoff/lfc_full.toml: name, process, VDD, temperature,
+# Every corner of signoff/lfc.toml and signoff/lfc_full.toml: name, process, VDD, temperature,
 # resistors and MIM
-GAP_CORNERS := tt,tt,3.3,27,typ,typ ss_3v0_125c,ss,3.0,125,wcs,wcs ff_3v6_m40c,ff,3.6,-40,bcs,bcs \
+STUDY_CORNERS := tt,tt,3.3,27,typ,typ ss_3v0_125c,ss,3.0,125,wcs,wcs ff_3v6_m40c,ff,3.6,-40,bcs,bcs \
 	ss_3v0_m40c,ss,3.0,-40,typ,typ ff_3v0_125c,ff,3.0,125,typ,typ ss_passives_bcs,ss,3.3,27,bcs,bcs \
 	ff_passives_wcs,ff,3.3,27,wcs,wcs sf_3v0_125c,sf,3.0,125,typ,typ fs_3v6_m40c,fs,3.6,-40,typ,typ
 
+# Non-overlap gaps of the extracted clock generator, loaded by the extracted comparator
 build/study/gap_cells.spice: build/extracted/lfc_comparator.spice build/extracted/lfc_clockgen.spice
 	@mkdir -p $(@D)
 	cat $^ > $@
 
 study-gap: build/study/gap_cells.spice
 	@[ -n "$(SPICE_OPTIONS)" ] || { echo "study-gap: no [spice] options in signoff/lfc.toml"; exit 1; }
-	@for point in $(GAP_CORNERS); do \
+	@for point in $(STUDY_CORNERS); do \
 		set -- $$(echo $$point | tr , ' '); \
 		dir=build/study/gap/$$1; \
 		RES=$$5 CAP=$$6 tool/study.sh -o "$(SPICE_OPTIONS)" $$dir benches/gap.sp $< $$2 $$3 $$4 || exit 1; \
@@ -226,3 +228,19 @@ study-gap: build/study/gap_cells.spice
 		printf '%-16s gaps after PHI1 and PHI2 (ns):%s\n' $$1 "$$gaps"; \
 	done
 
+# Reset count of the converter over its extracted cells at every corner, at 100 and 50 nA,
+# each run in its own folder on one thread, as many at once as JOBS
+CONVERTER_CURRENTS := 100n 50n
+
+study-converter: build/study/lfc_converter.spice
+	@[ -n "$(SPICE_OPTIONS)" ] || { echo "study-converter: no [spice] options in signoff/lfc.toml"; exit 1; }
+	@rm -rf build/study/converter
+	@mkdir -p build/study/converter
+	@for point in $(STUDY_CORNERS); do for current in $(CONVERTER_CURRENTS); do \
+		echo $$point,$$current; done; done | \
+	xargs -P $(JOBS) -I RUN sh -c 'set -- $$(echo RUN | tr , " "); \
+		dir=build/study/converter/$${1}_$$7; \
+		RES=$$5 CAP=$$6 tool/study.sh -o "$(SPICE_OPTIONS)" $$dir benches/resets.sp $< $$2 $$3 $$4 iph=$$7 \
+			> build/study/converter/$${1}_$$7.out 2>&1; echo $$? > $$dir/status'
+	@tclsh tool/converter_study.tcl build/study/converter \
+		$(foreach point,$(STUDY_CORNERS),$(firstword $(subst $(comma), ,$(point)))) -currents "$(CONVERTER_CURRENTS)"

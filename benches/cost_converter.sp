@@ -17,7 +17,13 @@ vpace pace 0 pulse(0 1 8n 2n 2n 496n 500n)
 rpace pace 0 1k
 vpace2 pace2 0 pulse(0 1 25n 10n 10n 10n 500n)
 rpace2 pace2 0 1k
-.ic v(node)={vthresh+0.03} v(out)=0
+vpace3 pace3 0 pulse(0 1 11n 1n 1n 1p 500n)
+rpace3 pace3 0 1k
+
+* start state as in benches/resets.sp
+.ic v(node)={vthresh + 100n * 1.29u / 5.3p} v(out)=0
+.ic v(xdut.xcmp.qa)={vdd} v(xdut.xcmp.qb)=0 v(xdut.xcmp.tb)={vdd} v(xdut.xcmp.da)=0 v(xdut.trip)=0
+.ic v(xdut.rst)=0 v(xdut.rstb)={vdd} v(xdut.xctl.mb)={vdd} v(xdut.xctl.s)={vdd}
 
 .control
 set num_threads=1

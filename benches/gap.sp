@@ -6,6 +6,14 @@ vth vth 0 {vthresh}
 ib ibias 0 1u
 ctrip trip 0 20f
 vclk clk 0 pulse(0 {vdd} 10n 5n 5n 495n 1u)
+
+* pacers as in benches/resets.sp
+vpace pace 0 pulse(0 1 8n 2n 2n 496n 500n)
+rpace pace 0 1k
+vpace2 pace2 0 pulse(0 1 25n 10n 10n 10n 500n)
+rpace2 pace2 0 1k
+vpace3 pace3 0 pulse(0 1 11n 1n 1n 1p 500n)
+rpace3 pace3 0 1k
 .csparam half={vdd/2}
 
 * The third clock period is measured, after the delay capacitors have settled from the

@@ -98,13 +98,13 @@ test resets-count-1 {one RST pulse and one OUT toggle per conversion print 1} -b
 } -result {1.000 1.000 1.000}
 
 # NODE ramps from 1.03 to 0.97 V over 200 ns and so passes 1.0 V half way, at 0.3 us and every
-# 10 us after, which puts the window at 0.3 to 30.3 us. TRIP crosses VDD/2 at 560 ns and RST at
-# 580 ns. The crossings also show that the stand-in's source, not the bench's 3 pF, sets NODE.
+# 10 us after. RST rises at 0.58 us and every 10 us after, with NODE at 0.97 V, so the window
+# runs from 0.58 to 30.58 us. TRIP crosses VDD/2 at 560 ns and RST at 580 ns.
 test resets-count-2 {the window and the reset delay follow the stand-in's corner times} -body {
     set log [bench_run timing benches/resets.sp one.spice]
-    list {*}[lmap name {t_first t_last} {format %.3f [expr {[figures $log $name] * 1e6}]}] \
+    list {*}[lmap name {t_cross t_first t_last} {format %.3f [expr {[figures $log $name] * 1e6}]}] \
             [format %.2f [figures $log reset_delay_ns]]
-} -result {0.300 30.300 20.00}
+} -result {0.300 0.580 30.580 20.00}
 
 test resets-count-3 {a TRIP held across the gap gives two RST pulses and two OUT toggles per conversion} -body {
     resets double double.spice
@@ -118,29 +118,53 @@ test resets-count-5 {a runt pulse on OUT counts as two edges and prints 1 and 5/
     resets runt runt.spice
 } -result {1.000 1.667 1.667}
 
-# Counting window
+# Counting window. A pulse that finds NODE below 1.5 V ends a conversion, and one that finds
+# it above is a second pulse of the same conversion. The stand-in's NODE ramps from 2.0 V at
+# 0.65 us to 1.03 V at 10.2 us and so passes 1.5 V at 5.57 us, and every 10 us after.
 
-test resets-window-1 {a spare RST pulse 20 ns before the first crossing is not counted} -body {
+test resets-window-1 {a spare RST pulse with NODE still low opens the window, and OUT's 2/3 is printed} -body {
     resets early window.spice extra=0.28u
-} -result {1.000 1.000 1.000}
+} -result {1.000 0.667 0.667}
 
-test resets-window-2 {a spare RST pulse 20 ns after the first crossing is counted, and the pulses' 4/3 is printed} -body {
-    resets first window.spice extra=0.32u
+test resets-window-2 {a spare RST pulse with NODE back near VRESET counts as a pulse, and the pulses' 4/3 is printed} -body {
+    resets first window.spice extra=2u
 } -result {1.333 1.000 1.333}
 
-test resets-window-3 {a spare RST pulse 20 ns before the fourth crossing is counted} -body {
-    resets last window.spice extra=30.28u
+test resets-window-3 {a spare RST pulse 0.6 us before the fourth conversion's pulse, with NODE above 1.5 V, is counted} -body {
+    resets last window.spice extra=25u
 } -result {1.333 1.000 1.333}
 
-test resets-window-4 {a spare RST pulse 20 ns after the fourth crossing is not counted} -body {
-    resets late window.spice extra=30.32u
+test resets-window-4 {a spare RST pulse 20 ns after the fourth conversion's pulse is not counted} -body {
+    resets late window.spice extra=30.60u
 } -result {1.000 1.000 1.000}
+
+# Start state
+
+test resets-start-1 {the start state reaches TRIP, RST, OUT, qb and s, which the stand-in pulls the wrong way} -body {
+    set log [bench_run pulled benches/resets.sp pulled.spice]
+    lmap name {start_state per_conversion} {format %.1f [figures $log $name]}
+} -result {1.0 0.0}
+
+# With 5.3 pF on NODE the bench's start puts the first crossing 1.29 us into the run at any
+# photocurrent, half way between the decisions near 1.04 and 1.54 us
+test resets-start-2 {NODE, started by the bench, crosses 1.0 V at 1.29 us at 100 nA} -body {
+    format %.3f [expr {[figures [bench_run start100 benches/resets.sp pulled.spice] t_cross] * 1e6}]
+} -result {1.290}
+
+test resets-start-3 {NODE, started by the bench, crosses 1.0 V at 1.29 us at 50 nA} -body {
+    format %.3f [expr {[figures [bench_run start50 benches/resets.sp pulled.spice iph=50n] t_cross] * 1e6}]
+} -result {1.290}
+
+test resets-start-4 {a TRIP that starts high prints zero, whatever the conversions count} -body {
+    set log [bench_run trip_high benches/resets.sp trip_high.spice]
+    lmap name {start_state conversions per_conversion} {format %.1f [figures $log $name]}
+} -result {0.0 4.0 0.0}
 
 # Stopped converter
 
-test resets-fault-1 {a NODE that crosses only three times fails the run and prints no count} -body {
-    lassign [study stops benches/resets.sp stops.spice] status line log
-    list $status $line [lines_matching $log {^per_conversion =}]
-} -result [list 1 "study: ngspice failed in $scratch/stops (see run.log)" 0]
+test resets-fault-1 {a NODE that is reset only three times prints zero} -body {
+    set log [bench_run stops benches/resets.sp stops.spice]
+    lmap name {conversions per_conversion} {format %.1f [figures $log $name]}
+} -result {3.0 0.0}
 
 cleanupTests

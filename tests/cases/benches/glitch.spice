@@ -8,4 +8,21 @@ vrst rst vss pulse(0 {vdd} 579n 2n 2n 400n 10u)
 * The divider slips once, so OUT is inverted from 15 us on
 vout out vss pwl(0 0 589n 0 591n {vdd} 10.589u {vdd} 10.591u 0 14.999u 0 15.001u {vdd}
 + 20.589u {vdd} 20.591u 0 30.589u 0 30.591u {vdd})
+
+* Nodes that the bench's start state sets, each on a resistor of its own
+xcmp vss lfc_latch_nodes
+xctl vss lfc_divider_nodes
+rrstb rstb vss 1meg
+.ends
+
+.subckt lfc_latch_nodes vss
+rqa qa vss 1meg
+rqb qb vss 1meg
+rtb tb vss 1meg
+rda da vss 1meg
+.ends
+
+.subckt lfc_divider_nodes vss
+rmb mb vss 1meg
+rs s vss 1meg
 .ends

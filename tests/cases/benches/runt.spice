@@ -6,4 +6,21 @@ vtrip trip vss pulse(0 {vdd} 559n 2n 2n 448n 10u)
 vrst rst vss pulse(0 {vdd} 579n 2n 2n 400n 10u)
 vout out runt pulse(0 {vdd} 589n 2n 2n {10u - 2n} 20u)
 vrunt runt vss pwl(0 0 15u 0 15.002u {vdd} 15.02u {vdd} 15.022u 0)
+
+* Nodes that the bench's start state sets, each on a resistor of its own
+xcmp vss lfc_latch_nodes
+xctl vss lfc_divider_nodes
+rrstb rstb vss 1meg
+.ends
+
+.subckt lfc_latch_nodes vss
+rqa qa vss 1meg
+rqb qb vss 1meg
+rtb tb vss 1meg
+rda da vss 1meg
+.ends
+
+.subckt lfc_divider_nodes vss
+rmb mb vss 1meg
+rs s vss 1meg
 .ends
