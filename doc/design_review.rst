@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan had two sets of findings before design work on each part: the first review of the plan, and a second set of cases that changed it. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row marked *open* has no covering test yet, and its part is on ``signoff/pending``.
+The plan had findings before design work on each part: the first review of the plan, a second set of cases that changed it, and the reviews of each later change. Each row gives the failing case, its severity, the fix and the test or run that covers it. A row marked *open* has no covering test yet, and its part is on ``signoff/pending``.
 
 First review
 ------------
@@ -285,3 +285,43 @@ The changes for damaged and stale tables, the solver's residual, the band rule, 
      - low
      - ``ng`` must be a positive integer in every reader, the recipe's ``device`` included. Kit limits on W and L are left to DRC and the tables' length range.
      - ``sizes-refuse-zero_fingers`` and ``recipe-device-fingers``; open: ``plan:sizes-kit-limits``
+
+Review of the changed plan, third turn
+--------------------------------------
+
+The converter over its four extracted cells cost 614 ms per clock period and could not be simulated at ``ff_3v6_m40c``, so the short forms, the budget and the robustness rule of the plan changed again. One reviewer, given only the requirements, the changed plan and the locked limits, worked cases through the changes by hand and with a Python model of the decision staircase. The reviewer found sound that a constant leakage of 100 pA cancels in the two windows, that junction leakage going as the square root of the node voltage leaves 0.4 pA of error, and that 30 fF of input-pair capacitance change inside window B moves the three low INL points by 0.014, 0.026 and 0.046 % FS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - Timed on ``RST`` alone, a divider that toggles on both edges of ``TRIP`` (200 Hz/nA at ``OUT``) still reads 100 Hz/nA, and ``OUT`` stuck low passes gain and INL.
+     - high
+     - A conversion is the interval between successive ``OUT`` edges, and a bench prints zero unless ``OUT`` toggles exactly once per ``RST`` pulse.
+     - ``resets-count-3`` to ``resets-count-5`` hold the reset bench's ``OUT`` count per conversion against its ``RST`` count; open: the gain and INL benches (``plan:bench:gain``, ``plan:bench:inl``)
+   * - Q2
+     - The conversions that start in ``PHI1`` and ``PHI2`` are equal or one 0.5 us step apart, so a single conversion after a lead-in can be the one that never repeats. With gaps of 20 and 50 ns the INL moves by more than 0.05 % FS for 12 % of node capacitances, by up to 0.70 % FS.
+     - high
+     - Conversions are measured until one spans an even number of half periods, or two successive ones span odd numbers, and that one or the mean of the two is reported.
+     - open: the gain and INL benches, their stand-in tests and the comparison with the eight-period form (``plan:bench:gain``, ``plan:bench:inl``)
+   * - Q3
+     - ``reset_stuck_closed`` runs 3 x 353 periods (7.1 CPU-min, not 5), and with Q2 the total was 105 CPU-min, 52 min on 2 cores with perfect packing.
+     - high
+     - The converter must cost at most 350 ms a period (goal 250 ms) and the comparator's offset search at most 300 ms (goal 200 ms), about 90 CPU-min in all.
+     - ``make study-cost``; open: ``plan:budget`` until the figures are met, and the CI times on 2 and 8 cores in ``doc/reports/simulation-cost.md``
+   * - Q4
+     - Three conversions at 85 Hz/nA are 3,529 periods at 5 nA, so a converter that stops tripping runs the INL command to about 8,800 periods (59 CPU-min), past its ``minutes``, and times out instead of printing zero.
+     - medium
+     - Window B is bounded at 60 periods, and the INL command's ``minutes`` come from the sum of its runs' bounds.
+     - open: the INL bench and its test with a converter that never trips (``plan:bench:inl``)
+   * - Q5
+     - Eight output periods at 1 nA are 85,000 clock periods, about 9 CPU-hours a corner, so the stretch row has no feasible form.
+     - medium
+     - The 1 nA row is measured in two windows and checked once against one whole conversion at tt.
+     - open: the low-current bench and its characterisation report (``plan:bench:lowcurrent``)

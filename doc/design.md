@@ -153,25 +153,25 @@ The cell measures 10589 um2 in the sign-off's area figure. The two MIM columns a
 
 `lfc_clockgen` makes the two phases from `CLK` with two NOR gates, `PHI1 = NOR(clkb, d2)` and `PHI2 = NOR(CLK, d1)`. Each phase feeds the other gate through an `rppd` of 0.5 by 54.5 um and a 26 by 26 um MIM (d1 and d2). A phase falls as soon as its clock input changes, and the other phase rises only once the delayed copy has decayed to the gate's switching threshold. Both gaps are the same sequence in mirrored gates, so they come out equal within about 0.5 ns. The delay rests on the resistor and the MIM, which move by about 10 % each over the passives' corners, rather than on gate delays, which moved by a factor of 2.3 over the CI corners in a first version that delayed through long-channel gates alone. The cell has 10 transistors and no slowing capacitor.
 
-The recipe estimates each gap as `(R + R_on) C ln(VDD / V_sw) + t_rise` (see `recipes/lfc.tcl`) and picks the resistor length for 30 ns at tt. The gap bench (`benches/gap.sp`) loads the phases with the comparator's enable inputs. It was run once outside CI on the extracted clock generator and the extracted comparator at every corner of both configurations, with the sign-off's options (`reltol=1e-4 trtol=50 xmu=0.4`). These are the gaps after PHI1 and after PHI2:
+The recipe estimates each gap as `(R + R_on) C ln(VDD / V_sw) + t_rise` (see `recipes/lfc.tcl`) and picks the resistor length for 30 ns at tt. The gap bench (`benches/gap.sp`) loads the phases with the comparator's enable inputs. It carries the converter benches' three pacers (see "On the extracted cells"), without which it stopped at ff_3v6_m40c on the redrawn cell. It was run once outside CI (`make study-gap`) on the extracted clock generator and the extracted comparator at every corner of both configurations, with the sign-off's options (`reltol=1e-4 trtol=50 xmu=0.4`). These are the gaps after PHI1 and after PHI2:
 
 | Corner | After PHI1 (ns) | After PHI2 (ns) |
 |---|---|---|
-| tt | 30.79 | 30.58 |
-| ss_3v0_125c | 41.38 | 40.94 |
-| ff_3v6_m40c | 23.39 | 23.27 |
-| ss_3v0_m40c | 32.58 | 32.20 |
-| ff_3v0_125c | 31.75 | 31.42 |
-| ss_passives_bcs | 27.90 | 27.52 |
-| ff_passives_wcs | 34.38 | 34.14 |
-| sf_3v0_125c | 31.84 | 31.46 |
-| fs_3v6_m40c | 31.09 | 30.97 |
+| tt | 30.70 | 30.26 |
+| ss_3v0_125c | 41.18 | 40.63 |
+| ff_3v6_m40c | 23.36 | 22.99 |
+| ss_3v0_m40c | 32.35 | 31.86 |
+| ff_3v0_125c | 31.63 | 31.17 |
+| ss_passives_bcs | 27.78 | 27.30 |
+| ff_passives_wcs | 34.19 | 33.76 |
+| sf_3v0_125c | 31.70 | 31.25 |
+| fs_3v6_m40c | 31.07 | 30.62 |
 
-Every gap lies within 20 to 50 ns, and the two gaps differ by at most 0.45 ns. The sign-off notes that the gap bench's operating point converged only through ngspice's transient fallback, which may leave a node unsettled at the start. The bench measures the third clock period, long after the delay nodes (time constant about 30 ns) have settled. The recipe predicted 30.0, 39.2 and 23.2 ns at the three CI corners. A first version without the resistors, which delayed through long-channel gates alone, gave 6.9 to 15.9 ns over seven of these corners, a spread of 2.3 against the 2.5 that the range allows.
+Every gap lies within 20 to 50 ns, and the two gaps differ by at most 0.55 ns. The sign-off notes that the gap bench's operating point converged only through ngspice's transient fallback, which may leave a node unsettled at the start. The bench measures the third clock period, long after the delay nodes (time constant about 30 ns) have settled. The recipe predicted 30.0, 39.2 and 23.2 ns at the three CI corners. A first version without the resistors, which delayed through long-channel gates alone, gave 6.9 to 15.9 ns over seven of these corners, a spread of 2.3 against the 2.5 that the range allows.
 
 ### Clock generator layout
 
-The two MIMs sit side by side with their bottom plates joined into one VSS plane on Metal5, and the ten transistors sit under the gap between them. Each resistor is drawn as four straight pieces of a quarter of its length, joined on Metal1, with no bends. Magic writes `rppd` without the EXTBlock layer (111/0), which both the kit's DRC deck and the sign-off's LVS need to recognise the resistor, so `layout/extblock.py` adds it to the GDS after Magic. The cell measures 57.2 by 27.2 um.
+The two MIMs sit side by side, and the ten transistors sit under the gap between them. Each delay resistor is one straight `rppd` body of 54.5 um, drawn across the cell under the MIMs, R1 above R2, with its ends brought up to the Metal3 tracks on Metal2. The MIMs' bottom plates are joined into one VSS plane on Metal5, which is tied to the VSS rail by a single via stack in the middle of the cell. Magic writes `rppd` without the EXTBlock layer (111/0), which both the kit's DRC deck and the sign-off's LVS need to recognise the resistor, so `layout/extblock.py` adds it to the GDS after Magic. The cell measures 57.2 by 27.2 um.
 
 ## Control and divider
 
@@ -196,6 +196,59 @@ These measures were tried on the schematic netlists, one run at each point. All 
 | MIM on `mb`, `s` and `clkb`, `xmu=0.4`, one pacer | 6 | 0 | 1 (ff_3v6_m40c, 50 nA) |
 
 A run with ideal phases in place of the clock generator passed at ff_3v6_m40c with no other change, so the stops come from steps that leap across the phase edges that the clock generator makes inside the cell, where no source sets a breakpoint. The design keeps the last-but-one row: `CM` and `CS` (8 by 8 um MIM each) on the divider's nodes, `xmu=0.4` in `[spice]` of `signoff/lfc.toml`, and a second pacer in the converter's benches that puts breakpoints 15 to 45 ns after every clock edge. The sign-off run with these measures then met one pulse and one toggle per conversion at all six points, on the schematics. `xmu` applies to every simulation of the configuration. Between the sign-off runs before and after it, the own offset rows' mean minus and plus 3 sigma moved by at most 0.074 mV (offset_bias_low at ff_3v6_m40c), so a few of the search's 0.5 mV decisions changed. The nominal offset row was not compared between the two runs. The control cell with its MIMs measures 21.2 by 9.2 um, with both units over the transistors.
+
+### On the extracted cells
+
+`make study-converter` runs the `resets` bench on the converter as the sign-off will run it once the converter is drawn: the top level of `xschem/lfc_converter.sch` over the netlists of `signoff extract`, with the options of `signoff/lfc.toml`. It runs every corner of `signoff/lfc.toml` and `signoff/lfc_full.toml` at 100 and 50 nA, one run folder and one thread each, and prints one line per corner. A run that stops, or that does not count four conversions with one `RST` pulse and one `OUT` toggle each, fails the target. It runs outside CI until the converter has a layout.
+
+Each run starts from a fixed state. CLK is low at the operating point, so PHI2 is high and the latch is deciding. The bench sets by `.ic` the latch to the answer for a node above the threshold (`qa` and `tb` high, `qb`, `da` and `TRIP` low), `RST` low and `RSTB` high, and the divider holding `OUT` low (`mb` and `s` high). The node starts far enough above the threshold to cross it 1.29 us into the run, half way between the decisions near 1.04 and 1.54 us, so that no decision finds it within a few mV of the threshold. Left free, the operating point had sometimes settled with `TRIP` and `RST` high, and the first reset then came about 45 us late. The bench prints `start_state`, which is 1 only when `TRIP`, `RST`, `OUT` and `qb` start low and `s` high, and it prints zero counts otherwise. The count of `RST` pulses in the window follows the order of the pulses, not a comparison of time points with the measured crossings, because `meas` placed one crossing 15 ps after the first time point above VDD/2, and the fourth pulse was then counted inside the window (1.33 pulses per conversion at fs_3v6_m40c, 100 nA).
+
+The converter over the extracted cells first stopped at ff_3v6_m40c with a time step too small, reported at a node between two of the four pieces of the clock generator's `rppd`. We redrew the clock generator with one body per resistor and with its MIM plane tied to the rail at one point (see "Clock generator layout"), and the stops moved, first reported at the VSS terminal of the input inverter's NMOS. That name says little. ngspice reports the first node, in the order of the netlist, that fails the convergence test, and the clock generator's first device is that NMOS. With the converter's instances reordered so that the comparator comes first, the same runs stopped at the same times and named the drain of the comparator's first device instead. Every stop came 1.92 ns into a rising clock edge, after an accepted step of 1.02 ns into it, and no smaller step converged after it. This matches what the cost report describes for the comparator, where an iterate of the kit's PSP cards, which have no voltage limiting, reaches NaN and every retry starts from it.
+
+These runs used `benches/cost_converter.sp` cut to 30 clock periods, at 100 and 50 nA at all nine corners (18 points), with the options `reltol=1e-4 trtol=50 xmu=0.4` unless the row says otherwise.
+
+| Netlist or bench | Points | Stopped |
+|---|---|---|
+| redrawn clock generator, two pacers | 18 | 8 |
+| the same, Magic's own unreduced rc network for the clock generator | 18 | 7 |
+| the same, `rppd` replaced by 28 kOhm and 2.5 fF at each end | 18 | 6 |
+| the same, converter's instances reordered, comparator first | 18 | 6 |
+| the same, without `xmu` | 18 | 3 |
+| the same, 1 fF on every node of the clock generator that has no capacitance (100 nA only) | 9 | 1 |
+| the same, `method=gear` | 18 | 0 |
+| the same, `trtol=20` (time points up 42 %) | 18 | 0 |
+| the same, `trtol=7` (time points doubled) | 18 | 0 |
+| third pacer, breakpoints 1, 2 and 3 ns into every clock edge (time points up 28 %) | 18 | 0 |
+
+So the stops are not in the reduction of `signoff extract` (Magic's own network stopped as often), nor in the `rppd` model. The extracted clock generator alone, with 20 fF on each phase, ran 300 clock periods at all nine corners. Full runs of the `resets` bench (261 clock periods at 100 nA, 522 at 50 nA) then separated the measures that passed the short runs:
+
+| Measure | Runs | Stopped |
+|---|---|---|
+| `method=gear`, two pacers | 18 | 1 (ff_3v6_m40c, 50 nA, 385 us, on a rising edge) |
+| third pacer in place of the second | 18 | 1 (sf_3v0_125c, 100 nA, 52.6 us, 27 ns after a reset) |
+| inverter of L 2 um, two pacers | 18 | 1, and the operating point failed at ff_3v6_m40c, 100 nA, with and without `.ic` |
+| inverter of L 2 um, `method=gear`, two pacers | 18 | 0, with the same failed operating point |
+| three pacers | 18 | 0 |
+
+The converter's benches therefore carry three pacers: breakpoints 2 ns before every clock edge, 1, 2 and 3 ns into it, and 15 to 45 ns after it.
+
+With the three pacers, the divider's MIMs and `xmu=0.4` were each taken out in turn, on the same extracted netlists:
+
+| Run | Points run | Stopped |
+|---|---|---|
+| without `CM` and `CS` (instances removed from the extracted control cell) | 9 of 18, then cut | 4 (tt at 100 and 50 nA, ff_3v6_m40c at 100 nA, ff_3v0_125c at 50 nA) |
+| without `xmu` | 8 of 18, then cut | 1 (ff_3v0_125c, 100 nA, 256.6 us) |
+| without `CM` and `CS`, with `trtol=7` | tt at 100 and 50 nA | 0, one pulse and one toggle per conversion |
+
+So both stay. Each is there for the simulator, not for the circuit. A run of the extracted control cell alone, with the extracted integrator as its load and without the MIMs, which was reported with the issue for this change and not repeated here, toggled once per `TRIP` pulse at the four extreme and skewed corners. The converter without them counts right at tt when ngspice takes shorter steps (`trtol=7`, about twice the time points). The extra toggles that the converter without them showed at tt came on a `TRIP` of 0.001 to 0.05 V, which is far below the switching threshold of the inverters that drive `RST` and `RSTB` (near VDD/2), so no real divider can toggle on it. They came from steps in which the divider's loop was solved into its other state.
+
+## Layout rules
+
+* Each kit resistor is one straight body from its PCell, never pieces in series joined in metal. LVS merges such pieces back, but every joint is a node of the extracted netlist that only wire resistance holds.
+* A MIM's bottom plate is tied to its supply at one point, so that no supply current flows under the MIM.
+* A change to a drawn cell or to a converter bench is run with `make study-converter` before it lands.
+
+The first two rules came from the first stop on the extracted cells. They did not cure it by themselves (see "On the extracted cells"), but they leave the clock generator with 92 wire resistors instead of 140, and its extraction ran at every corner once the benches had their third pacer.
 
 ## Rules for parts not built yet
 

@@ -1,6 +1,6 @@
 # Simulation cost
 
-The plan first budgeted 40 ms of CPU per simulated clock period for the extracted converter and asked for the plan to be revisited above 50 ms. The first clocked cell, `lfc_comparator`, alone cost several times that, and the plan now allows 200 ms (goal 150 ms). The converter's figure is in the section "Converter" below.
+The plan first budgeted 40 ms of CPU per simulated clock period for the extracted converter and asked for the plan to be revisited above 50 ms. The first clocked cell, `lfc_comparator`, alone cost several times that. The plan then allowed 200 ms (goal 150 ms), and now allows 350 ms for the converter (goal 250 ms) and 300 ms for the comparator's offset search (goal 200 ms). The converter's figure is in the section "Converter" below.
 
 ## Comparator and proxy
 
@@ -36,22 +36,25 @@ With all three, 120 offset runs of the sized comparator finished without an abor
 
 ## Converter
 
-`make study-cost` also runs `benches/cost_converter.sp`, 100 clock periods at 100 nA with two resets, on the converter as the sign-off simulates it before its own layout: the schematic's top level over the four extracted cells (`build/study/lfc_converter.spice`, 62 transistors, of which the comparator holds 34 with its dummies). The plan's budget is 200 ms of CPU per clock period at tt on one thread, with 150 ms as the goal.
+`make study-cost` also runs `benches/cost_converter.sp`, 100 clock periods at 100 nA with two resets, on the converter as the sign-off simulates it before its own layout: the schematic's top level over the four extracted cells (`build/study/lfc_converter.spice`, 62 transistors, of which the comparator holds 34 with its dummies). The plan's budget is 350 ms of CPU per clock period at tt on one thread, with 250 ms as the goal.
 
 | Attempt | Netlist and options | Per clock period | Time points a period |
 |---|---|---|---|
 | 1, first design | comparator, control and integrator extracted, clock generator's schematic, control without its MIMs, one pacer, Sparse | 408 ms | 154 |
 | 2, KLU | the same netlist, `klu` added to the options | 245 ms | 154 |
 | 3, as built | all four cells extracted, the divider's MIMs, `xmu=0.4`, a second pacer, Sparse | 614 ms | 214 |
+| 4, as built now | clock generator redrawn with one `rppd` body per resistor, a third pacer at 1, 2 and 3 ns into every clock edge | 815 ms (836 ms for attempt 3, same day) | 266 |
 
 Attempt 2 was cheaper because ngspice's Sparse solver spent about half of every point factoring the matrix of the comparator's rc network (12.7 s of 27.3 s in a 60-period run), and KLU cut that to 5.0 s. But converter runs with KLU stopped with a time step too small at tt and at ff_3v6_m40c in the reset-count bench, and the last run of the cost deck with KLU and the measures of attempt 3 stopped at 99 us, so KLU is not used. Attempt 3 is the design that runs at all six points of the reset-count row (see "In the converter" in `doc/design.md`). The second pacer adds four breakpoints after every clock edge, which raised the time points a period from 154 to 214. The same deck with the first design's bench and options (one pacer, no `xmu`) stopped at the first clock edge on the final netlist.
 
+Attempt 4 is the design that runs at every corner of both configurations on the extracted cells (`make study-converter`, see "On the extracted cells" in `doc/design.md`). It was measured on 2026-12-25 with at most one other single-thread run on the machine, and attempt 3's netlist and benches, from a clean clone of the commit before the change, were measured the same way straight after it. Attempt 4 took 81.5 s for 100 periods, in 266 time points and 1,051 Newton iterations a period (3.95 a point), and attempt 3 took 83.6 s, in 214 points and 945 iterations (4.42 a point). The third pacer adds about 50 points a period, but the shorter steps into each clock edge need fewer iterations, so the cost did not grow. The machine ran slower that day than on 2026-12-24: the offset ramp on the extracted comparator took 401 ms a period against 305 ms, and attempt 3 836 ms against 614 ms. Compared with the plan's 350 ms, attempt 4 stands at about 600 ms on the earlier day's scale.
+
 Two probes on the prototype of attempt 1 show where the cost sits. The comparator extracted with `parasitics = "c"` instead of `rc` cost 196 ms a period, against 408 ms, with nearly the same time points, so the wire resistance of the comparator alone doubles the cost. Ideal phases in place of the clock generator cut the cost by 12 %. The control cell's 16 transistors switch only at a reset, but they are evaluated at every time point like the rest.
 
-Every figure in this section is from single runs on 2026-12-24 on this machine (8 cores, ngspice 45). Attempt 3 ran with three other single-thread runs on an otherwise idle machine. The budget row stays in `signoff/pending` with 614 ms as the figure of the design that runs. Bringing it under 200 ms needs a comparator whose extracted netlist is cheaper to factor, or fewer time points per edge, and that is a change to a signed-off cell.
+Every figure in this section is from single runs on this machine (8 cores, ngspice 45), on 2026-12-24 except for attempt 4 and its same-day comparison. Attempt 3 first ran with three other single-thread runs on an otherwise idle machine. The budget row stays in `signoff/pending` with the figure of the design that runs. Bringing it under 350 ms needs a comparator whose extracted netlist is cheaper to factor, or fewer time points per edge, and that is a change to a signed-off cell.
 
 `.ci/run` on a clean clone of this change (commit 4e48864, 8 cores, empty HOME) ran green in 10 min 36 s. Its lfc spec stage, now with the gap and reset-count benches, took 246 s and its faults 247 s. The 2-core run was not repeated for this change.
 
 ## Consequence for the plan
 
-The proxy first measured about fourteen times the plan's old 40 ms per period, and the plan was revised to 200 ms. The converter as built costs 614 ms. At that rate the gain short form (about 420 periods) needs about 4.3 CPU-minutes per corner, and the INL short form (about 5,000 periods) about 51, which would take the INL row alone past the plan's 25 minutes of CI on 8 cores. The converter's layout and its gain and INL benches must therefore come with a cheaper comparator or fewer time points per clock edge. This is listed in `signoff/pending` (`plan:budget`).
+The proxy first measured about fourteen times the plan's old 40 ms per period, and the plan was revised to 200 ms and then to 350 ms. The converter as built cost 614 ms on 2026-12-24. At that rate the gain short form (about 420 periods) needs about 4.3 CPU-minutes per corner, and the INL short form (about 5,000 periods) about 51, which would take the INL row alone past the plan's 25 minutes of CI on 8 cores. The converter's layout and its gain and INL benches must therefore come with a cheaper comparator or fewer time points per clock edge. This is listed in `signoff/pending` (`plan:budget`).
