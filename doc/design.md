@@ -181,7 +181,7 @@ The extracted cell, run alone with 450 ns `TRIP` pulses, toggled once per pulse 
 
 ### In the converter
 
-The `resets` bench runs the converter, and counts `RST` pulses and `OUT` edges from the first to the fourth crossing of the threshold, at 100 and 50 nA. Until the converter has a layout, the sign-off runs it on the schematics of all four cells. The first sign-off run of this change found one `RST` pulse per conversion everywhere, but `OUT` toggled four or six times in three conversions at ss_3v0_125c and ff_3v6_m40c. In the failing conversions the divider's nodes jumped within one accepted time step while `TRIP` was still at 0.07 V, so the loop of the divider, which held only a few fF, fell into its other state. Runs at ff_3v6_m40c also stopped with a time step too small, first reported at the clock generator's `clkb` net.
+The `resets` bench runs the converter at 100 and 50 nA, and counts `RST` pulses and `OUT` edges over three conversions. A conversion ends in an `RST` pulse that finds the node below the middle of its swing, and the window runs from the first such pulse to the fourth. Until the converter has a layout, the sign-off runs it on the schematics of all four cells. The first sign-off run of this change found one `RST` pulse per conversion everywhere, but `OUT` toggled four or six times in three conversions at ss_3v0_125c and ff_3v6_m40c. In the failing conversions the divider's nodes jumped within one accepted time step while `TRIP` was still at 0.07 V, so the loop of the divider, which held only a few fF, fell into its other state. Runs at ff_3v6_m40c also stopped with a time step too small, first reported at the clock generator's `clkb` net.
 
 These measures were tried on the schematic netlists, one run at each point. All but the first and the last row had a second pacer in the bench (see below).
 
