@@ -53,7 +53,7 @@ Two probes on the prototype of attempt 1 show where the cost sits. The comparato
 
 Every figure in this section is from single runs on this machine (8 cores, ngspice 45), on 2026-12-24 except for attempt 4 and its same-day comparison. Attempt 3 first ran with three other single-thread runs on an otherwise idle machine. The budget row stays in `signoff/pending` with the figure of the design that runs. Bringing it under 350 ms needs a comparator whose extracted netlist is cheaper to factor, or fewer time points per edge, and that is a change to a signed-off cell.
 
-`.ci/run` on a clean clone of this change (commit 4e48864, 8 cores, empty HOME) ran green in 10 min 36 s. Its lfc spec stage, now with the gap and reset-count benches, took 246 s and its faults 247 s. The 2-core run was not repeated for this change.
+`.ci/run` on a clean clone of this change (commit 4e48864, 8 cores, empty HOME) ran green in 10 min 36 s. Its lfc spec stage, now with the gap and reset-count benches, took 246 s and its faults 247 s. The 2-core run was not repeated for this change. With the redrawn clock generator and the three pacers, `.ci/run` on a clean clone (commit 652b9ed, `taskset -c 0,1`, empty HOME) ran green in 39 min 11 s on 2026-12-25, while `make study-converter` ran on the other six cores. Its lfc spec stage took 1,254 s and its faults 714 s.
 
 ## Consequence for the plan
 
