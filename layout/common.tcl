@@ -9,11 +9,15 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Kit device generator centred on a point; returns the instance box in um
-proc place {generator name x y params} {
+# Kit device generator centred on a point, turned clockwise by turn degrees; returns the
+# instance box in um
+proc place {generator name x y params {turn 0}} {
     box values 0 0 0 0
     magic::gencell $generator $name {*}$params
     select cell $name
+    if {$turn != 0} {
+        clockwise $turn
+    }
     lassign [box values] x0 y0 x1 y1
     move to [um [expr {$x - ($x1 - $x0) / 2.0}]] [um [expr {$y - ($y1 - $y0) / 2.0}]]
     select cell $name

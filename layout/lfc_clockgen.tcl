@@ -18,16 +18,6 @@ proc mos {type name x y size extra} {
             l [dict get $size l] nf [dict get $size ng] guard 0 {*}$extra]
 }
 
-# Kit device turned a quarter clockwise, centred on x y
-proc place_across {generator name x y params} {
-    box values 0 0 0 0
-    magic::gencell $generator $name {*}$params
-    select cell $name
-    clockwise 90
-    lassign [box values] x0 y0 x1 y1
-    move to [um [expr {$x - ($x1 - $x0) / 2.0}]] [um [expr {$y - ($y1 - $y0) / 2.0}]]
-}
-
 proc via1_at {x y} {
     rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
@@ -218,7 +208,7 @@ foreach {name west_net east_net y step} [list \
     set size [dict get $sizes $name]
     set length [dict get $size l]
     if {$length / 2.0 + 0.61 > $width / 2.0 - 0.31} {error "$name of $length um does not fit across the cell"}
-    place_across sg13g2::rppd $name [expr {$width / 2.0}] $y [list w [dict get $size w] l $length bar 0 guard 0 vias 0]
+    place sg13g2::rppd $name [expr {$width / 2.0}] $y [list w [dict get $size w] l $length bar 0 guard 0 vias 0] 90
     set head [expr {$length / 2.0 + 0.24}]
     foreach net [list $west_net $east_net] x [list [expr {$width / 2.0 - $head}] [expr {$width / 2.0 + $head}]] side {1 -1} {
         set riser [expr {$x + $side * $step}]
