@@ -23,8 +23,8 @@ set sizes {
         M1B {model sg13_hv_pmos w 6 l 0.6 ng 1}
         M2A {model sg13_hv_pmos w 6 l 0.6 ng 1}
         M2B {model sg13_hv_pmos w 6 l 0.6 ng 1}
-        ML1 {model sg13_hv_nmos w 0.95 l 5 ng 1}
-        ML2 {model sg13_hv_nmos w 0.95 l 5 ng 1}
+        ML1 {model sg13_hv_nmos w 0.65 l 3.5 ng 1}
+        ML2 {model sg13_hv_nmos w 0.65 l 3.5 ng 1}
         MEP1 {model sg13_hv_pmos l 0.4 ng 1 w 2}
         MEP2 {model sg13_hv_pmos l 0.4 ng 1 w 2}
         MEN1 {model sg13_hv_nmos l 0.45 ng 1 w 1}
@@ -34,7 +34,6 @@ set sizes {
         MZB {model sg13_hv_nmos l 0.45 ng 1 w 0.5}
         MZQA {model sg13_hv_nmos l 0.45 ng 1 w 0.5}
         MZQB {model sg13_hv_nmos l 0.45 ng 1 w 0.5}
-        MZS {model sg13_hv_nmos l 0.45 ng 1 w 0.5}
         MO1P {model sg13_hv_pmos l 0.4 ng 1 w 1}
         MO1N {model sg13_hv_nmos l 0.45 ng 1 w 0.5}
         MO2P {model sg13_hv_pmos l 0.4 ng 1 w 2}
@@ -43,22 +42,10 @@ set sizes {
         MODN {model sg13_hv_nmos l 0.45 ng 1 w 0.5}
         MRA {model sg13_hv_pmos w 2 l 1 ng 1}
         MRB {model sg13_hv_pmos w 2 l 1 ng 1}
-        MCA {model sg13_hv_pmos w 6 l 3 ng 1}
-        MCB {model sg13_hv_pmos w 6 l 3 ng 1}
-        MXA {model sg13_hv_nmos w 6 l 3 ng 1}
-        MXB {model sg13_hv_nmos w 6 l 3 ng 1}
-        CNOR {model cap_cmim w 8 l 8}
-        CLB {model cap_cmim w 8 l 8}
-        CS {model cap_cmim w 8 l 8}
-        CA {model cap_cmim w 8 l 8}
-        CB {model cap_cmim w 8 l 8}
-        CQA {model cap_cmim w 8 l 8}
-        CQB {model cap_cmim w 8 l 8}
-        CTB {model cap_cmim w 8 l 8}
-        CDA {model cap_cmim w 8 l 8}
-        CTR {model cap_cmim w 8 l 8}
-        CAB {model cap_cmim w 8 l 8}
-        CQQ {model cap_cmim w 8 l 8}
+        MCA {model sg13_hv_pmos w 12 l 3 ng 1}
+        MCB {model sg13_hv_pmos w 12 l 3 ng 1}
+        MXA {model sg13_hv_nmos w 12 l 3 ng 1}
+        MXB {model sg13_hv_nmos w 12 l 3 ng 1}
     }
     lfc_control {
         MD1P {model sg13_hv_pmos w 2 l 0.4 ng 1}

@@ -130,10 +130,10 @@ foreach corner $ci_corners {
 set bias_nominal 1e-6
 set tail_ratio 4
 set l_pair 0.6
-set l_load 5.0
+set l_load 3.5
 set w_latch 2.0
 set l_latch 1.0
-set w_cross 6.0
+set w_cross 12.0
 set l_cross 3.0
 set three_sigma_target 14.0
 set pair_share 0.55
@@ -141,9 +141,7 @@ set headroom_margin 0.15
 
 # Wiring on each preamplifier output, for the differential mode: its capacitance to
 # other nets plus twice the coupling between outp and outn in the extracted cell
-# (34.3 fF and 1.9 fF on outp). Most of it is the VSS shields beside its tracks, which
-# the layout keeps one track pitch away for that reason.
-set c_wire_out 38e-15
+set c_wire_out 13e-15
 
 proc sigma_pair {constant w l} {
     expr {sqrt(2.0) * $constant / sqrt($w * $l)}
@@ -210,8 +208,6 @@ note [format "comparator: A %.2f mV um (PMOS, %s), input pair %.1f/%.2f um a sid
 
 # Load width from the headroom at the high end of IBIAS
 set bias_high [::lofty::sizes::metres [dict get $spec rows offset_bias_high at ibias]]
-set bias_low [::lofty::sizes::metres [dict get $spec rows offset_bias_low at ibias]]
-set gap_short [::lofty::sizes::metres [dict get $spec rows offset_bias_low at gap]]
 set hot [table_corner ss_3v0_125c]
 set i_high [expr {$tail_ratio * $bias_high / 2.0}]
 set vsg_hot [vgs_for sg13_hv_pmos $hot $l_pair 0.5 0 $w_side $i_high]
@@ -228,27 +224,54 @@ if {[dict get $point v_out] > $v_load_max} {
             [dict get $point v_out] [dict get $point vsd]]
 }
 
-# Recovery of the outputs at the low end of IBIAS, at every CI corner. The latch
-# inputs count as on, as in a phase, which is more than they hold while the gap
-# resets them.
-set i_low [expr {$tail_ratio * $bias_low / 2.0}]
-set recovery {}
-foreach corner $ci_corners {
-    set table [table_corner $corner]
-    set vdd [dict get $spec corners $corner vdd]
-    set point [preamp $table $l_pair $w_side $l_load $w_load $i_low $vthresh]
-    set latch_on [by_vgs sg13_hv_pmos $table $l_latch 1.0 0 [expr {$vdd - [dict get $point v_out]}]]
-    set c_out [expr {[dict get $point cgg_load] + [dict get $latch_on cgg_w] * $w_latch + $c_wire_out}]
-    set tau_out [expr {$c_out / [dict get $point gm_load]}]
-    dict set recovery $corner $tau_out
-    note [format "comparator at %s, IBIAS %.1f uA: %.0f fF on each output, gm %.2f uS, tau %.2f ns, 3 tau against a %.0f ns gap" \
-            $corner [expr {$bias_low * 1e6}] [expr {$c_out * 1e15}] [expr {[dict get $point gm_load] * 1e6}] \
-            [expr {$tau_out * 1e9}] [expr {$gap_short * 1e9}]]
+# Overlap capacitance per um of width and the drain junctions, from the kit's typical
+# hv cards (sg13g2_moshv_parm.lib): bottom, STI-edge and gate-edge parts, each as
+# zero-bias capacitance, built-in voltage and grading, on the generator's 0.34 um of
+# diffusion beside the gate
+set epsilon_ox [expr {3.9 * 8.854e-18}]
+set kit_caps [dict create \
+        sg13_hv_nmos [dict create overlap [expr {$epsilon_ox * 0.063866 / 0.0074256 + 1.2e-16}] \
+                bottom {8.5856e-16 0.74373 0.27424} sti {2.4557e-17 1.597 0.16571} gate {1.3846e-17 0.6629 0.1451}] \
+        sg13_hv_pmos [dict create overlap [expr {$epsilon_ox * 0.03471 / 0.006945}] \
+                bottom {8.095e-16 0.72606 0.33078} sti {4.2583e-17 0.69819 0.22409} gate {3.1e-17 1.199 0.4474}]]
+set diffusion 0.34
+
+proc junction_cap {constants w diffusion reverse} {
+    set total 0.0
+    foreach {part size} [list bottom [expr {$w * $diffusion}] sti [expr {$w + 2.0 * $diffusion}] gate $w] {
+        lassign [dict get $constants $part] c_zero v_built grading
+        set total [expr {$total + $size * $c_zero / pow(1.0 + $reverse / $v_built, $grading)}]
+    }
+    return $total
 }
-lassign [worst $recovery max] corner tau_out
-if {3.0 * $tau_out > $gap_short} {
-    unmet recovery [format "3 tau of the preamplifier outputs is %.1f ns at %s, IBIAS %.1f uA, against a %.0f ns gap" \
-            [expr {3.0 * $tau_out * 1e9}] $corner [expr {$bias_low * 1e6}] [expr {$gap_short * 1e9}]]
+
+# Recovery of the outputs at both ends of IBIAS, each with its row's gap, at every CI
+# corner. In a gap MRT is off and s falls through the latch inputs until they cut off,
+# so they load the outputs with their gate capacitance at VSG = |VTp|. The drains of
+# the pair and the load add their junctions.
+set recovery {}
+foreach row {offset_bias_low offset_bias_high} {
+    set bias [::lofty::sizes::metres [dict get $spec rows $row at ibias]]
+    set gap [::lofty::sizes::metres [dict get $spec rows $row at gap]]
+    foreach corner $ci_corners {
+        set table [table_corner $corner]
+        set point [preamp $table $l_pair $w_side $l_load $w_load [expr {$tail_ratio * $bias / 2.0}] $vthresh]
+        set v_out [dict get $point v_out]
+        set vtp [dict get [by_vgs sg13_hv_pmos $table $l_latch 1.0 0 1.0] vth]
+        set latch_off [by_vgs sg13_hv_pmos $table $l_latch [expr {$v_out + $vtp}] 0 $vtp]
+        set c_junction [expr {2.0 * [junction_cap [dict get $kit_caps sg13_hv_pmos] $w_unit $diffusion \
+                [expr {[dict get $point tail] - $v_out}]] + [junction_cap [dict get $kit_caps sg13_hv_nmos] $w_load $diffusion $v_out]}]
+        set c_out [expr {[dict get $point cgg_load] + [dict get $latch_off cgg_w] * $w_latch + $c_junction + $c_wire_out}]
+        set tau_out [expr {$c_out / [dict get $point gm_load]}]
+        dict set recovery "$corner, IBIAS [dict get $spec rows $row at ibias]" [expr {3.0 * $tau_out / $gap}]
+        note [format "comparator at %s, IBIAS %.1f uA: %.0f fF on each output, gm %.2f uS, tau %.2f ns, 3 tau %.1f ns against a %.0f ns gap" \
+                $corner [expr {$bias * 1e6}] [expr {$c_out * 1e15}] [expr {[dict get $point gm_load] * 1e6}] \
+                [expr {$tau_out * 1e9}] [expr {3.0 * $tau_out * 1e9}] [expr {$gap * 1e9}]]
+    }
+}
+lassign [worst $recovery max] point share
+if {$share > 1.0} {
+    unmet recovery [format "3 tau of the preamplifier outputs is %.2f times the gap at %s" $share $point]
 }
 
 # Offset at each point that signoff measures: the offset row at the nominal bias,
@@ -305,31 +328,141 @@ if {[llength $over_target]} {
     unmet offset_target "3 sigma above the $three_sigma_target mV target: [join $over_target {, }]"
 }
 
-# Latch regeneration at the slow corner
+# Latch regeneration
 #
-# At the metastable point both latch outputs sit at VDD/2, and the NMOS cross pair
-# alone is counted. The capacitance to resolve is one output's MIM, twice the MIM
-# across the outputs, the wiring (the extracted cell has about 48 fF to other nets
-# and 27 fF between qa and qb on each output) and the gates of the cross pair that
-# the output drives. The latch starts from the preamplifier's output for a 0.5 mV
-# input, one step of the offset search, and must reach VDD/2 within a tenth of the
-# 450 ns phase, so that RST keeps most of its phase:
+# With INP = INN the latch settles at its metastable point, where qa = qb and each
+# side is a CMOS inverter with its input tied to its output. MXA and MCA then act as
+# two diodes in series, fed from VDD through MRT and MRA, which both sit in triode.
+# The side current I follows from the stack
 #
-#   t = (C_q + 2 C_qq + C_wire + C_gates) / gm_x * ln((VDD / 2) / (G v_in))
+#   VDD = V_rt(2 I) + V_ra(I) + VSG_c(I) + VGS_x(I)
+#
+# It is a quarter of what the NMOS cross pair would carry at VDD/2 (15 uA against
+# 60 uA at ss_3v0_125c), so the outputs sit near 1 V at every corner. Both cross
+# pairs add gm, and the decision grows with
+#
+#   tau = C_q / (gm_n + gm_p - gds_n - gds_p)
+#
+# a and b are taken as AC ground. MRA degenerates MCA, but by the same factor for
+# its gm and for the gate-source charge that MCB takes from the output, and the
+# PMOS's own Cgs/gm is close to tau, so the net effect is a few percent. Once the
+# wiring dominates C_q this no longer holds, and tau reads low by up to about 20 %
+# (MRA halves gm_p at ss_3v0_125c).
+#
+# C_q counts on each output the gates of MXB and MCB, the drain share of the channel
+# charge of MXA and MCA (2/5 of the channel's gate capacitance in saturation, which
+# moves with the far gate), three more overlaps per pair for the Miller doubling of
+# the qa-qb overlaps (one of the four is already in cgg_w), the drain junctions of
+# MXA, MCA and MZQA, the gates of the inverter behind and the wiring. The wiring on
+# each output counts, for the differential mode, its capacitance to other nets in the
+# extracted cell plus its coupling to the other output once more (28.7 + 8.2 fF on qa).
+set c_wire_q 37e-15
+set latch_sizes [dict create w_tail 4.0 l_tail 0.4 w_input $w_latch l_input $l_latch \
+        w_cross $w_cross l_cross $l_cross w_reset 0.5 w_inverter_p 1.0 l_inverter_p 0.4 \
+        w_inverter_n 0.5 l_inverter_n 0.45 diffusion 0.34]
+
+# VDS at which a device carries CURRENT. Below the tables' first VDS the device is
+# taken as a resistor. A current it cannot carry returns VDD, which the stack reads
+# as too much current.
+proc vds_for {device corner l vgs vsb w current vdd} {
+    set floor 0.05
+    set least [expr {[dict get [by_vgs $device $corner $l $floor $vsb $vgs] id_w] * $w}]
+    if {$least >= $current} {return [expr {$floor * $current / $least}]}
+    if {[dict get [by_vgs $device $corner $l $vdd $vsb $vgs] id_w] * $w < $current} {return $vdd}
+    set equation [list apply [list {device corner l vgs vsb w current vds} {
+        expr {[dict get [by_vgs $device $corner $l $vds $vsb $vgs] id_w] * $w - $current}
+    } [namespace current]] $device $corner $l $vgs $vsb $w $current]
+    solve vds_$device $equation $floor $vdd -tolerance 1e-5
+}
+
+# VSG of a diode-connected PMOS whose source sits VSB below its well, or VDD if it
+# cannot carry CURRENT
+proc diode_vsg {corner l vsb w current vdd} {
+    if {[dict get [by_vgs sg13_hv_pmos $corner $l $vdd $vsb $vdd] id_w] * $w < $current} {return $vdd}
+    set equation [list apply [list {corner l vsb w current vsg} {
+        expr {[dict get [by_vgs sg13_hv_pmos $corner $l $vsg $vsb $vsg] id_w] * $w - $current}
+    } [namespace current]] $corner $l $vsb $w $current]
+    solve diode_vsg $equation 0.2 $vdd -tolerance 1e-5
+}
+
+proc latch_stack {sizes corner vdd v_out current} {
+    dict with sizes {}
+    set v_rt [vds_for sg13_hv_pmos $corner $l_tail $vdd 0 $w_tail [expr {2.0 * $current}] $vdd]
+    set v_ra [vds_for sg13_hv_pmos $corner $l_input [expr {$vdd - $v_rt - $v_out}] $v_rt $w_input $current $vdd]
+    set vsb [expr {min(1.5, $v_rt + $v_ra)}]
+    set v_sg [diode_vsg $corner $l_cross $vsb $w_cross $current $vdd]
+    set v_q [diode_vgs $corner $l_cross $w_cross $current]
+    dict create v_a [expr {$vdd - $v_rt - $v_ra}] vsb $vsb v_sg $v_sg v_q $v_q \
+            excess [expr {$v_rt + $v_ra + $v_sg + $v_q - $vdd}]
+}
+
+proc latch_tau {sizes kit_caps corner vdd v_out c_wire} {
+    dict with sizes {}
+
+    # One of the two diodes sits below VDD/2, so the side current stays below the
+    # larger of their currents there
+    set half [expr {$vdd / 2.0}]
+    set most [expr {max([dict get [by_vgs sg13_hv_nmos $corner $l_cross $half 0 $half] id_w],
+            [dict get [by_vgs sg13_hv_pmos $corner $l_cross $half 0 $half] id_w]) * $w_cross}]
+    set equation [list apply [list {sizes corner vdd v_out current} {
+        dict get [latch_stack $sizes $corner $vdd $v_out $current] excess
+    } [namespace current]] $sizes $corner $vdd $v_out]
+    set current [solve latch_current $equation 0.01e-6 $most -tolerance 1e-10]
+    set stack [latch_stack $sizes $corner $vdd $v_out $current]
+    set v_q [dict get $stack v_q]
+    set v_sg [dict get $stack v_sg]
+
+    set n [by_vgs sg13_hv_nmos $corner $l_cross $v_q 0 $v_q]
+    set p [by_vgs sg13_hv_pmos $corner $l_cross $v_sg [dict get $stack vsb] $v_sg]
+    set gm_n [expr {[dict get $n gm_id] * $current}]
+    set gm_p [expr {[dict get $p gm_id] * $current}]
+    set gm [expr {$gm_n + $gm_p - ([dict get $n gds_id] + [dict get $p gds_id]) * $current}]
+
+    set overlap_n [expr {[dict get $kit_caps sg13_hv_nmos overlap] * $w_cross}]
+    set overlap_p [expr {[dict get $kit_caps sg13_hv_pmos overlap] * $w_cross}]
+    set gate_n [expr {[dict get $n cgg_w] * $w_cross}]
+    set gate_p [expr {[dict get $p cgg_w] * $w_cross}]
+    set c_gates [expr {$gate_n + $gate_p}]
+    set c_drains [expr {0.4 * ($gate_n - 2.0 * $overlap_n + $gate_p - 2.0 * $overlap_p)}]
+    set c_miller [expr {3.0 * ($overlap_n + $overlap_p)}]
+    set c_junctions [expr {[junction_cap [dict get $kit_caps sg13_hv_nmos] $w_cross $diffusion $v_q]
+            + [junction_cap [dict get $kit_caps sg13_hv_pmos] $w_cross $diffusion [expr {$vdd - $v_q}]]
+            + [junction_cap [dict get $kit_caps sg13_hv_nmos] $w_reset $diffusion $v_q]}]
+
+    # The inverter's output sits near VDD, so its PMOS is in triode
+    set c_inverter [expr {[dict get [by_vgs sg13_hv_nmos $corner $l_inverter_n $vdd 0 $v_q] cgg_w] * $w_inverter_n
+            + [dict get [by_vgs sg13_hv_pmos $corner $l_inverter_p 0.1 0 [expr {$vdd - $v_q}]] cgg_w] * $w_inverter_p}]
+
+    set c_q [expr {$c_gates + $c_drains + $c_miller + $c_junctions + $c_inverter + $c_wire}]
+    dict create current $current v_q $v_q v_a [dict get $stack v_a] gm_n $gm_n gm_p $gm_p gm $gm \
+            c_gates $c_gates c_drains $c_drains c_miller $c_miller c_junctions $c_junctions \
+            c_inverter $c_inverter c_q $c_q tau [expr {$c_q / $gm}]
+}
+
+foreach corner $ci_corners {
+    set table [table_corner $corner]
+    set vdd [dict get $spec corners $corner vdd]
+    set v_out [diode_vgs $table $l_load $w_load [expr {$tail_ratio * $bias_nominal / 2.0}]]
+    set latch [latch_tau $latch_sizes $kit_caps $table $vdd $v_out $c_wire_q]
+    dict set latches $corner $latch
+    note [format "latch at %s: %.1f uA a side, q %.2f V, a %.2f V, gm %.0f + %.0f uS, C %.0f fF\
+            (gates %.0f, drains %.0f, Miller %.0f, junctions %.1f, inverter %.1f), tau %.2f ns" \
+            $corner [expr {[dict get $latch current] * 1e6}] [dict get $latch v_q] [dict get $latch v_a] \
+            [expr {[dict get $latch gm_n] * 1e6}] [expr {[dict get $latch gm_p] * 1e6}] \
+            [expr {[dict get $latch c_q] * 1e15}] [expr {[dict get $latch c_gates] * 1e15}] \
+            [expr {[dict get $latch c_drains] * 1e15}] [expr {[dict get $latch c_miller] * 1e15}] \
+            [expr {[dict get $latch c_junctions] * 1e15}] [expr {[dict get $latch c_inverter] * 1e15}] \
+            [expr {[dict get $latch tau] * 1e9}]]
+}
+
 set phase 450e-9
 set v_step 0.5e-3
-set c_unit [expr {1.5e-15 * 64.0 + 0.04e-15 * 32.0}]
-set vdd_slow 3.0
-set cross [by_vgs sg13_hv_nmos [table_corner ss_3v0_125c] $l_cross [expr {$vdd_slow / 2.0}] 0 [expr {$vdd_slow / 2.0}]]
-set cross_p [by_vgs sg13_hv_pmos [table_corner ss_3v0_125c] $l_cross [expr {$vdd_slow / 2.0}] 0 [expr {$vdd_slow / 2.0}]]
-set c_gates [expr {([dict get $cross cgg_w] + [dict get $cross_p cgg_w]) * $w_cross}]
-set c_latch [expr {3.0 * $c_unit + 48e-15 + 2.0 * 27e-15 + $c_gates}]
-set gm_cross [expr {[dict get $cross gm_id] * [dict get $cross id_w] * $w_cross}]
+set slow [dict get $latches ss_3v0_125c]
 set start [expr {[dict get $gains ss_3v0_125c] * $v_step}]
-set t_regen [regeneration $c_latch $gm_cross $start [expr {$vdd_slow / 2.0}]]
-note [format "latch at ss_3v0_125c: %.0f fF, gm %.0f uS, tau %.2f ns, %.1f ns from %.2f mV against %.0f ns" \
-        [expr {$c_latch * 1e15}] [expr {$gm_cross * 1e6}] [expr {$c_latch / $gm_cross * 1e9}] [expr {$t_regen * 1e9}] \
-        [expr {$start * 1e3}] [expr {0.1 * $phase * 1e9}]]
+set t_regen [regeneration [dict get $slow c_q] [dict get $slow gm] $start \
+        [expr {[dict get $spec corners ss_3v0_125c vdd] / 2.0}]]
+note [format "latch at ss_3v0_125c: %.1f ns from %.2f mV against %.0f ns" \
+        [expr {$t_regen * 1e9}] [expr {$start * 1e3}] [expr {0.1 * $phase * 1e9}]]
 if {$t_regen > 0.1 * $phase} {
     unmet gain [format "latch regeneration %.1f ns at ss_3v0_125c exceeds a tenth of the phase" [expr {$t_regen * 1e9}]]
 }
@@ -345,7 +478,7 @@ foreach load {ML1 ML2} {
     device lfc_comparator $load sg13_hv_nmos [list w $w_load l $l_load ng 1]
 }
 foreach {name model w} {MEP1 pmos 2 MEP2 pmos 2 MEN1 nmos 1 MEN2 nmos 1 MRT pmos 4
-        MZA nmos 0.5 MZB nmos 0.5 MZQA nmos 0.5 MZQB nmos 0.5 MZS nmos 0.5
+        MZA nmos 0.5 MZB nmos 0.5 MZQA nmos 0.5 MZQB nmos 0.5
         MO1P pmos 1 MO1N nmos 0.5 MO2P pmos 2 MO2N nmos 1 MODP pmos 1 MODN nmos 0.5} {
     device lfc_comparator $name sg13_hv_$model [dict merge [set ${model}_logic] [list w $w]]
 }
@@ -354,13 +487,6 @@ foreach input {MRA MRB} {
 }
 foreach {name model} {MCA pmos MCB pmos MXA nmos MXB nmos} {
     device lfc_comparator $name sg13_hv_$model [list w $w_cross l $l_cross ng 1]
-}
-
-# About 97 fF of MIM on every switching net slows the latch to a few ns. The kit's
-# PSP model has no voltage limiting, and without them Newton diverges on the enable
-# edges and large time steps hold the latch metastable.
-foreach cap {CNOR CLB CS CA CB CQA CQB CTB CDA CTR CAB CQQ} {
-    device lfc_comparator $cap cap_cmim {w 8 l 8}
 }
 
 # Clock generator

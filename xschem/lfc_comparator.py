@@ -7,7 +7,7 @@ from lfc_logic import schematic
 PINS = [("INP", "ipin"), ("INN", "ipin"), ("PHI1", "ipin"), ("PHI2", "ipin"), ("IBIAS", "iopin"),
         ("TRIP", "opin"), ("VDD", "iopin"), ("VSS", "iopin")]
 
-# name, symbol, drain, gate, source, bulk (MOS) or plus, minus (MIM)
+# name, symbol, drain, gate, source, bulk
 DEVICES = [
     # bias and preamplifier, input pair split in two for a common-centroid quad in its own well
     ("MB", "pmos", "IBIAS", "IBIAS", "VDD", "VDD"),
@@ -23,7 +23,7 @@ DEVICES = [
     ("MEP2", "pmos", "latchb", "PHI2", "nor1", "VDD"),
     ("MEN1", "nmos", "latchb", "PHI1", "VSS", "VSS"),
     ("MEN2", "nmos", "latchb", "PHI2", "VSS", "VSS"),
-    # PMOS-input regenerative latch, every inner net reset low in the gaps
+    # PMOS-input regenerative latch, its drains and outputs reset low in the gaps
     ("MRT", "pmos", "s", "latchb", "VDD", "VDD"),
     ("MRA", "pmos", "a", "outp", "s", "VDD"),
     ("MRB", "pmos", "b", "outn", "s", "VDD"),
@@ -35,7 +35,6 @@ DEVICES = [
     ("MZB", "nmos", "b", "latchb", "VSS", "VSS"),
     ("MZQA", "nmos", "qa", "latchb", "VSS", "VSS"),
     ("MZQB", "nmos", "qb", "latchb", "VSS", "VSS"),
-    ("MZS", "nmos", "s", "latchb", "VSS", "VSS"),
     # output buffer on qb, the same load on qa
     ("MO1P", "pmos", "tb", "qb", "VDD", "VDD"),
     ("MO1N", "nmos", "tb", "qb", "VSS", "VSS"),
@@ -43,19 +42,6 @@ DEVICES = [
     ("MO2N", "nmos", "TRIP", "tb", "VSS", "VSS"),
     ("MODP", "pmos", "da", "qa", "VDD", "VDD"),
     ("MODN", "nmos", "da", "qa", "VSS", "VSS"),
-    # slowing capacitors on the switching nets
-    ("CNOR", "mim", "nor1", "VSS"),
-    ("CLB", "mim", "latchb", "VSS"),
-    ("CS", "mim", "s", "VSS"),
-    ("CA", "mim", "a", "VSS"),
-    ("CB", "mim", "b", "VSS"),
-    ("CQA", "mim", "qa", "VSS"),
-    ("CQB", "mim", "qb", "VSS"),
-    ("CTB", "mim", "tb", "VSS"),
-    ("CDA", "mim", "da", "VSS"),
-    ("CTR", "mim", "TRIP", "VSS"),
-    ("CAB", "mim", "a", "b"),
-    ("CQQ", "mim", "qa", "qb"),
 ]
 
 

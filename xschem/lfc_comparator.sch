@@ -46,12 +46,12 @@ C {devices/lab_pin.sym} 1120 -730 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 1080 -700 0 0 {name=l22 sig_type=std_logic lab=INN}
 C {devices/lab_pin.sym} 1120 -670 0 0 {name=l23 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1120 -700 0 0 {name=l24 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -700 0 0 {name=ML1 l=5u w=0.95u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1260 -700 0 0 {name=ML1 l=3.5u w=0.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1280 -730 0 0 {name=l25 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1240 -700 0 0 {name=l26 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1280 -670 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 -700 0 0 {name=l28 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -700 0 0 {name=ML2 l=5u w=0.95u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -700 0 0 {name=ML2 l=3.5u w=0.65u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -730 0 0 {name=l29 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1400 -700 0 0 {name=l30 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1440 -670 0 0 {name=l31 sig_type=std_logic lab=VSS}
@@ -91,22 +91,22 @@ C {devices/lab_pin.sym} 1280 -590 0 0 {name=l57 sig_type=std_logic lab=s}
 C {devices/lab_pin.sym} 1240 -560 0 0 {name=l58 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1280 -530 0 0 {name=l59 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1280 -560 0 0 {name=l60 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -560 0 0 {name=MCA l=3u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -560 0 0 {name=MCA l=3u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1440 -590 0 0 {name=l61 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 1400 -560 0 0 {name=l62 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1440 -530 0 0 {name=l63 sig_type=std_logic lab=qa}
 C {devices/lab_pin.sym} 1440 -560 0 0 {name=l64 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -420 0 0 {name=MCB l=3u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -420 0 0 {name=MCB l=3u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -450 0 0 {name=l65 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 280 -420 0 0 {name=l66 sig_type=std_logic lab=qa}
 C {devices/lab_pin.sym} 320 -390 0 0 {name=l67 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 320 -420 0 0 {name=l68 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 -420 0 0 {name=MXA l=3u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 460 -420 0 0 {name=MXA l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 -450 0 0 {name=l69 sig_type=std_logic lab=qa}
 C {devices/lab_pin.sym} 440 -420 0 0 {name=l70 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 480 -390 0 0 {name=l71 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 480 -420 0 0 {name=l72 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 -420 0 0 {name=MXB l=3u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 -420 0 0 {name=MXB l=3u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 640 -450 0 0 {name=l73 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 600 -420 0 0 {name=l74 sig_type=std_logic lab=qa}
 C {devices/lab_pin.sym} 640 -390 0 0 {name=l75 sig_type=std_logic lab=VSS}
@@ -131,74 +131,33 @@ C {devices/lab_pin.sym} 1280 -450 0 0 {name=l89 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1240 -420 0 0 {name=l90 sig_type=std_logic lab=latchb}
 C {devices/lab_pin.sym} 1280 -390 0 0 {name=l91 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1280 -420 0 0 {name=l92 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 -420 0 0 {name=MZS l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1440 -450 0 0 {name=l93 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 1400 -420 0 0 {name=l94 sig_type=std_logic lab=latchb}
-C {devices/lab_pin.sym} 1440 -390 0 0 {name=l95 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1440 -420 0 0 {name=l96 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -280 0 0 {name=MO1P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 -310 0 0 {name=l97 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -420 0 0 {name=MO1P l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1440 -450 0 0 {name=l93 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 1400 -420 0 0 {name=l94 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 1440 -390 0 0 {name=l95 sig_type=std_logic lab=tb}
+C {devices/lab_pin.sym} 1440 -420 0 0 {name=l96 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -280 0 0 {name=MO1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 320 -310 0 0 {name=l97 sig_type=std_logic lab=tb}
 C {devices/lab_pin.sym} 280 -280 0 0 {name=l98 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 320 -250 0 0 {name=l99 sig_type=std_logic lab=tb}
-C {devices/lab_pin.sym} 320 -280 0 0 {name=l100 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 460 -280 0 0 {name=MO1N l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 480 -310 0 0 {name=l101 sig_type=std_logic lab=tb}
-C {devices/lab_pin.sym} 440 -280 0 0 {name=l102 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 480 -250 0 0 {name=l103 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 480 -280 0 0 {name=l104 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 -280 0 0 {name=MO2P l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 640 -310 0 0 {name=l105 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 320 -250 0 0 {name=l99 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 320 -280 0 0 {name=l100 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 460 -280 0 0 {name=MO2P l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 480 -310 0 0 {name=l101 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 440 -280 0 0 {name=l102 sig_type=std_logic lab=tb}
+C {devices/lab_pin.sym} 480 -250 0 0 {name=l103 sig_type=std_logic lab=TRIP}
+C {devices/lab_pin.sym} 480 -280 0 0 {name=l104 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 -280 0 0 {name=MO2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 640 -310 0 0 {name=l105 sig_type=std_logic lab=TRIP}
 C {devices/lab_pin.sym} 600 -280 0 0 {name=l106 sig_type=std_logic lab=tb}
-C {devices/lab_pin.sym} 640 -250 0 0 {name=l107 sig_type=std_logic lab=TRIP}
-C {devices/lab_pin.sym} 640 -280 0 0 {name=l108 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 780 -280 0 0 {name=MO2N l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 800 -310 0 0 {name=l109 sig_type=std_logic lab=TRIP}
-C {devices/lab_pin.sym} 760 -280 0 0 {name=l110 sig_type=std_logic lab=tb}
-C {devices/lab_pin.sym} 800 -250 0 0 {name=l111 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 800 -280 0 0 {name=l112 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 940 -280 0 0 {name=MODP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 960 -310 0 0 {name=l113 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 640 -250 0 0 {name=l107 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 640 -280 0 0 {name=l108 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -280 0 0 {name=MODP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 800 -310 0 0 {name=l109 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 760 -280 0 0 {name=l110 sig_type=std_logic lab=qa}
+C {devices/lab_pin.sym} 800 -250 0 0 {name=l111 sig_type=std_logic lab=da}
+C {devices/lab_pin.sym} 800 -280 0 0 {name=l112 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 940 -280 0 0 {name=MODN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 960 -310 0 0 {name=l113 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 920 -280 0 0 {name=l114 sig_type=std_logic lab=qa}
-C {devices/lab_pin.sym} 960 -250 0 0 {name=l115 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 960 -280 0 0 {name=l116 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -280 0 0 {name=MODN l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1120 -310 0 0 {name=l117 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 1080 -280 0 0 {name=l118 sig_type=std_logic lab=qa}
-C {devices/lab_pin.sym} 1120 -250 0 0 {name=l119 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1120 -280 0 0 {name=l120 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1260 -280 0 0 {name=CNOR model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -310 0 0 {name=l121 sig_type=std_logic lab=nor1}
-C {devices/lab_pin.sym} 1260 -250 0 0 {name=l122 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1420 -280 0 0 {name=CLB model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -310 0 0 {name=l123 sig_type=std_logic lab=latchb}
-C {devices/lab_pin.sym} 1420 -250 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 -140 0 0 {name=CS model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -170 0 0 {name=l125 sig_type=std_logic lab=s}
-C {devices/lab_pin.sym} 300 -110 0 0 {name=l126 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 460 -140 0 0 {name=CA model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 460 -170 0 0 {name=l127 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 460 -110 0 0 {name=l128 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 620 -140 0 0 {name=CB model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -170 0 0 {name=l129 sig_type=std_logic lab=b}
-C {devices/lab_pin.sym} 620 -110 0 0 {name=l130 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 780 -140 0 0 {name=CQA model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 780 -170 0 0 {name=l131 sig_type=std_logic lab=qa}
-C {devices/lab_pin.sym} 780 -110 0 0 {name=l132 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 940 -140 0 0 {name=CQB model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 940 -170 0 0 {name=l133 sig_type=std_logic lab=qb}
-C {devices/lab_pin.sym} 940 -110 0 0 {name=l134 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1100 -140 0 0 {name=CTB model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -170 0 0 {name=l135 sig_type=std_logic lab=tb}
-C {devices/lab_pin.sym} 1100 -110 0 0 {name=l136 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1260 -140 0 0 {name=CDA model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1260 -170 0 0 {name=l137 sig_type=std_logic lab=da}
-C {devices/lab_pin.sym} 1260 -110 0 0 {name=l138 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1420 -140 0 0 {name=CTR model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -170 0 0 {name=l139 sig_type=std_logic lab=TRIP}
-C {devices/lab_pin.sym} 1420 -110 0 0 {name=l140 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=CAB model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 300 -30 0 0 {name=l141 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 300 30 0 0 {name=l142 sig_type=std_logic lab=b}
-C {sg13g2_pr/cap_cmim.sym} 460 0 0 0 {name=CQQ model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 460 -30 0 0 {name=l143 sig_type=std_logic lab=qa}
-C {devices/lab_pin.sym} 460 30 0 0 {name=l144 sig_type=std_logic lab=qb}
+C {devices/lab_pin.sym} 960 -250 0 0 {name=l115 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 960 -280 0 0 {name=l116 sig_type=std_logic lab=VSS}
