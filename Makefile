@@ -23,7 +23,7 @@ RECIPES := lfc
 comma := ,
 
 .PHONY: all test unit tables size resize check-regen netlist layout check-spec check-guard signoff \
-	pending study-switch study-cost study-latch study-gap study-converter compare clean
+	pending study-switch study-cost study-latch study-supply study-gap study-converter compare clean
 
 all: check-regen netlist layout check-spec check-guard signoff compare
 
@@ -150,8 +150,7 @@ clean:
 # CPU per clock period on one thread at tt, 3.3 V, 27 C, with the sign-off's options. Each
 # run names its deck, netlist and simulated clock periods (the offset search runs eight
 # transients of 1.3 us)
-COST_RUNS := offset_ramp,netlist,66 offset_ramp,extracted,66 offset,netlist,10.4 offset,extracted,10.4 \
-	cost_proxy,extracted,66
+COST_RUNS := offset_ramp,netlist,66 offset_ramp,extracted,66 offset,netlist,10.4 offset,extracted,10.4
 SPICE_OPTIONS = $(shell sed -n 's/^options = "\(.*\)"$$/\1/p' signoff/lfc.toml)
 
 build/extracted/%.spice: build/netlist/%.spice build/gds/%.gds
@@ -205,6 +204,21 @@ study-latch: build/extracted/lfc_comparator.spice
 	done
 	@awk '{ delay[NR] = $$2; printf "step %5.1f mV: decision %6.2f ns after the enable edge\n", $$1 * 1000, $$2 } \
 		END { printf "regeneration time constant %.2f ns\n", (delay[1] - delay[2]) / log(10) }' build/study/latch/delays
+
+# Supply current of the extracted comparator between trips, at every corner, with IBIAS at 1 uA
+study-supply: build/extracted/lfc_comparator.spice
+	@[ -n "$(SPICE_OPTIONS)" ] || { echo "study-supply: no [spice] options in signoff/lfc.toml"; exit 1; }
+	@for point in $(STUDY_CORNERS); do \
+		set -- $$(echo $$point | tr , ' '); \
+		dir=build/study/supply/$$1; \
+		RES=$$5 CAP=$$6 tool/study.sh -o "$(SPICE_OPTIONS)" $$dir benches/comparator_supply.sp $< $$2 $$3 $$4 || exit 1; \
+		idd=$$(awk '/^idd_ua =/ {print $$3}' $$dir/run.log); \
+		trip=$$(awk '/^trip_max =/ {print $$3}' $$dir/run.log); \
+		[ -n "$$idd" ] && [ -n "$$trip" ] || { echo "study-supply: no current or TRIP in $$dir/run.log"; exit 1; }; \
+		awk -v trip=$$trip -v vdd=$$3 'BEGIN { exit !(trip < vdd / 2) }' \
+			|| { echo "study-supply: TRIP rose at $$1, so the decisions were not all no"; exit 1; }; \
+		printf '%-16s %6.2f uA\n' $$1 $$idd; \
+	done
 
 # Every corner of signoff/lfc.toml and signoff/lfc_full.toml: name, process, VDD, temperature,
 # resistors and MIM

@@ -15,7 +15,9 @@ cout out 0 20f
 * pacers as in benches/resets.sp
 vpace pace 0 pulse(0 1 8n 2n 2n 496n 500n)
 rpace pace 0 1k
-vpace2 pace2 0 pulse(0 1 25n 10n 10n 10n 500n)
+vpace2 pace2 0 pwl(0 0 12n 1 14n 0 16n 1 18n 0 20n 1 22n 0 24n 1 26n 0 28n 1 30n 0 32n 1
++ 34n 0 36n 1 38n 0 40n 1 42n 0 44n 1 46n 0 48n 1 50n 0 52n 1 54n 0 56n 1 58n 0 60n 1
++ 500n 0) r=0
 rpace2 pace2 0 1k
 vpace3 pace3 0 pulse(0 1 11n 1n 1n 1p 500n)
 rpace3 pace3 0 1k

@@ -21,6 +21,22 @@ vphi2 phi2 0 pulse(0 {vdd} 515n 5n 5n {490n-gap} 1u)
 vpace pace 0 pulse(0 1 13n 2n 2n {493n-gap} 500n)
 rpace pace 0 1k
 
+* Two more pacers put breakpoints 1, 2 and 3 ns into every rising and every falling phase
+* edge, where the enable NOR switches. Without them, 16 of 120 mismatch samples at tt
+* stopped with a time step too small 1.8 to 3 ns into a phase edge.
+vpace2 pace2 0 pulse(0 1 16n 1n 1n 1p 500n)
+rpace2 pace2 0 1k
+vpace3 pace3 0 pulse(0 1 {511n-gap} 1n 1n 1p 500n)
+rpace3 pace3 0 1k
+
+* A fourth puts a breakpoint every 2 ns from 1 to 21 ns after every rising phase edge,
+* while the latch decides. With the first three alone, 1 of 120 samples at tt still
+* stopped, 8 ns after PHI2 had risen, and with breakpoints 5 ns apart 1 of 120 at
+* ff_3v6_m40c, 7 ns after PHI1 had risen.
+vpace4 pace4 0 pwl(0 0 21n 1 23n 0 25n 1 27n 0 29n 1 31n 0 33n 1 35n 0 37n 1 39n 0 41n 1
++ 500n 0) r=0
+rpace4 pace4 0 1k
+
 * Each step starts from the operating point with both phases low. A decision depends on
 * the one before by up to 1.5 mV, and in the converter every decision before a trip is
 * a clear no, so the decisions that count follow a no at INP 100 mV above INN. That

@@ -21,6 +21,15 @@ vphi2 phi2 0 pulse(0 {vdd} 515n 5n 5n {490n-gap} 1u)
 vpace pace 0 pulse(0 1 13n 2n 2n {493n-gap} 500n)
 rpace pace 0 1k
 
+* three more pacers as in benches/offset.sp, into and after the phase edges
+vpace2 pace2 0 pulse(0 1 16n 1n 1n 1p 500n)
+rpace2 pace2 0 1k
+vpace3 pace3 0 pulse(0 1 {511n-gap} 1n 1n 1p 500n)
+rpace3 pace3 0 1k
+vpace4 pace4 0 pwl(0 0 21n 1 23n 0 25n 1 27n 0 29n 1 31n 0 33n 1 35n 0 37n 1 39n 0 41n 1
++ 500n 0) r=0
+rpace4 pace4 0 1k
+
 .control
 set num_threads=1
 save v(inp) v(vth) v(trip) v(vdd)

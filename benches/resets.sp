@@ -16,9 +16,15 @@ vpace pace 0 pulse(0 1 8n 2n 2n 496n 500n)
 rpace pace 0 1k
 
 * The phases rise 20 to 45 ns after a clock edge, inside the clock generator, where no
-* source sets a breakpoint. A second pacer puts breakpoints 15, 25, 35 and 45 ns after
-* every clock edge, so that the step across a rising phase and the decision stays short.
-vpace2 pace2 0 pulse(0 1 25n 10n 10n 10n 500n)
+* source sets a breakpoint, and the latch decides within about 25 ns of that. A second
+* pacer puts a breakpoint every 2 ns from 12 to 60 ns after every clock edge, so that no
+* step spans the enable and the decision. With breakpoints only 15, 25, 35 and 45 ns
+* after the edge, the converter over the lean comparator stopped with a time step too
+* small at 7 of 18 points (make study-converter), and with one every 4 ns the schematics
+* stopped at ff_3v6_m40c.
+vpace2 pace2 0 pwl(0 0 12n 1 14n 0 16n 1 18n 0 20n 1 22n 0 24n 1 26n 0 28n 1 30n 0 32n 1
++ 34n 0 36n 1 38n 0 40n 1 42n 0 44n 1 46n 0 48n 1 50n 0 52n 1 54n 0 56n 1 58n 0 60n 1
++ 500n 0) r=0
 rpace2 pace2 0 1k
 
 * A third pacer puts breakpoints 1, 2 and 3 ns into every clock edge. On the extracted

@@ -167,4 +167,21 @@ test resets-fault-1 {a NODE that is reset only three times prints zero} -body {
     lmap name {conversions per_conversion} {format %.1f [figures $log $name]}
 } -result {3.0 0.0}
 
+# Comparator supply bench
+
+test supply-1 {10 uA of load and the 1 uA that IBIAS sinks read 11 uA, the first period left out} -body {
+    set log [bench_run supply_load benches/comparator_supply.sp supply_load.spice]
+    list [format %.2f [figures $log idd_ua]] [format %.2f [figures $log trip_max]]
+} -result {11.00 0.00}
+
+test supply-2 {a TRIP that rises in a counted period shows in trip_max} -body {
+    set log [bench_run supply_trip benches/comparator_supply.sp supply_trip.spice]
+    format %.2f [figures $log trip_max]
+} -result {3.30}
+
+test supply-3 {a comparator without its IBIAS port fails with the ngspice error and no current} -body {
+    lassign [study supply_ports benches/comparator_supply.sp ../offset/ports.spice] status line log
+    list $status [llength [figures $log idd_ua]]
+} -result {1 0}
+
 cleanupTests
