@@ -17,7 +17,7 @@ With 5 pF on the node (a 3 pF photodiode model and a 2 pF `cap_cmim`) the nomina
 | `lfc_converter` | `xschem/lfc_converter.sch` | not yet | reset count on the schematics; other rows pending |
 | `lfc_bias` | not yet | not yet | pending |
 
-Every specification row that is not met yet, and every part of the plan that is not built yet, is listed with its reason in `signoff/pending`. Device sizes are written by `lofty-pulse size lfc` from `recipes/lfc.tcl` into `design/lfc.sizes.tcl`, and the build checks that the committed sizes, predictions and schematics equal a fresh run. The tool is described in `doc/tool.md`, and the cells in `doc/design.md`. `make study-cost` measures the CPU per clock period of the comparator and of the converter on its extracted cells (`doc/reports/simulation-cost.md`), `make study-gap` the clock generator's gaps at every corner of both configurations, and `make study-converter` runs the reset-count bench on the converter over its extracted cells at the same corners (`doc/design.md`, "On the extracted cells").
+Every specification row that is not met yet, and every part of the plan that is not built yet, is listed with its reason in `signoff/pending`. Device sizes are written by `lofty-pulse size lfc` from `recipes/lfc.tcl` into `design/lfc.sizes.tcl`, and the build checks that the committed sizes, predictions and schematics equal a fresh run. The tool is described in `doc/tool.md`, and the cells in `doc/design.md`. `make study-cost` measures the CPU per clock period of the comparator and of the converter on its extracted cells (`doc/reports/simulation-cost.md`), `make study-gap` the clock generator's gaps at every corner of both configurations, `make study-latch` the comparator's regeneration time constant, `make study-supply` its supply current at every corner, and `make study-converter` runs the reset-count bench on the converter over its extracted cells at the same corners (`doc/design.md`, "On the extracted cells").
 
 ## Tools
 

@@ -49,7 +49,7 @@ An earlier version of the bench printed -41.4 pA at 27 C. Its settling node has 
 
 ## Comparator
 
-`lfc_comparator` decides on both clock phases with one latch. A NOR of `PHI1` and `PHI2` enables it, so the decision is made at the start of each phase and every inner net of the latch is reset low in the gaps, which returns `TRIP` to zero there.
+`lfc_comparator` decides on both clock phases with one latch. A NOR of `PHI1` and `PHI2` enables it, so the decision is made at the start of each phase, and the latch's drains and outputs are reset low in the gaps, which returns `TRIP` to zero there.
 
 | Pin | Direction | Description |
 |---|---|---|
@@ -60,32 +60,36 @@ An earlier version of the bench printed -41.4 pA at 27 C. Its settling node has 
 | `TRIP` | output | high for the rest of a phase that found `INP` below `INN` |
 | `VDD`, `VSS` | supply | |
 
-The preamplifier is a PMOS pair in its own well, so that its source-to-bulk voltage is zero and the tables hold it at every corner, with diode-connected NMOS loads. The tail is mirrored from `IBIAS` at four times its current, so each side carries 2 uA at the nominal 1 uA. The outputs drive the PMOS inputs of a regenerative latch whose inner nets are reset to `VSS`, and `TRIP` is the latch output `qb` after two inverters, with a matching inverter on `qa`.
+The preamplifier is a PMOS pair in its own well, so that its source-to-bulk voltage is zero and the tables hold it at every corner, with diode-connected NMOS loads. The tail is mirrored from `IBIAS` at four times its current, so each side carries 2 uA at the nominal 1 uA. The outputs drive the PMOS inputs `MRA` and `MRB` of a regenerative latch. In the gaps `MZA`, `MZB`, `MZQA` and `MZQB` pull the latch's drains `a`, `b` and its outputs `qa`, `qb` to `VSS`. The latch's tail node `s` is left free there. It falls through the latch inputs until they cut off, which moves it less than a reset to `VSS` would, and so kicks the preamplifier outputs less. `TRIP` is `qb` after two inverters, with a matching inverter on `qa`. The cell holds 29 transistors and no capacitor.
 
 | Device | Size (W/L, um) | Role |
 |---|---|---|
 | `M1A`, `M1B`, `M2A`, `M2B` | 6/0.6 each, two units a side | input pair |
-| `ML1`, `ML2` | 0.95/5 | diode loads |
+| `ML1`, `ML2` | 0.65/3.5 | diode loads |
 | `MB`, `MT` | 2/2, 8/2 | bias diode and tail |
+| `MRT` | 4/0.4 | latch tail switch |
 | `MRA`, `MRB` | 2/1 | latch inputs |
-| `MCA`, `MCB` | 6/3 | PMOS cross pair |
-| `MXA`, `MXB` | 6/3 | NMOS cross pair |
+| `MCA`, `MCB` | 12/3 | PMOS cross pair |
+| `MXA`, `MXB` | 12/3 | NMOS cross pair |
+| `MZA`, `MZB`, `MZQA`, `MZQB` | 0.5/0.45 | resets |
+
+The cell before this one had a fifth reset on `s` and an 8 by 8 um MIM (97 fF) on every switching net, twelve in all, which were there only to keep ngspice converging. Its loads were 0.95/5 um and its cross pairs 6/3 um. Why each size changed is explained below.
 
 ### Bias and gap range
 
-`lfc_bias` may deliver anywhere from 0.5 to 2.5 uA, and the clock generator's gaps may lie between 20 and 50 ns. Two own rows in `signoff/lfc.toml` hold the offset at the ends, each with 40 mismatch samples: `offset_bias_high` at 2.5 uA and 50 ns gaps at tt and `ss_3v0_125c`, and `offset_bias_low` at 0.5 uA and 20 ns gaps at tt and `ff_3v6_m40c`. The offset bench takes `ibias` and `gap` as parameters, with the locked row's 1 uA and 40 ns as defaults.
+`lfc_bias` may deliver anywhere from 0.5 to 2.5 uA, and the clock generator's gaps may lie between 20 and 50 ns. Two own rows in `signoff/lfc.toml` hold the offset at the ends, each with 40 mismatch samples: `offset_bias_high` at 2.5 uA and 50 ns gaps at tt and `ss_3v0_125c`, and `offset_bias_low` at 0.5 uA and 20 ns gaps at tt, `ss_3v0_125c` and `ff_3v6_m40c`. The offset bench takes `ibias` and `gap` as parameters, with the locked row's 1 uA and 40 ns as defaults.
 
-At the high end the loads set the pair's headroom. The recipe sizes them at 2.5 uA and `ss_3v0_125c`, where the loads' gate voltage must stay 0.15 V below `VTHRESH` + |VTp|. With 0.95/5 um they sit at 1.44 V against 1.46 V, the pair keeps 0.23 V of VSD, and the preamplifier gain is 4.33. The first build had 0.5/10 um loads, which put the pair in triode there and let the gain fall to 0.43 (review case C1 in `doc/design_review.rst`).
+At the high end the loads set the pair's headroom. The recipe sizes them at 2.5 uA and `ss_3v0_125c`, where the loads' gate voltage must stay 0.15 V below `VTHRESH` + |VTp|. With 0.65/3.5 um they sit at 1.45 V against 1.46 V, the pair keeps 0.22 V of VSD, and the preamplifier gain is 4.36. The first build had 0.5/10 um loads, which put the pair in triode there and let the gain fall to 0.43 (review case C1 in `doc/design_review.rst`).
 
-At the low end the outputs must recover from the latch's reset within the gap. The recipe takes the time constant as the output capacitance (loads, latch inputs and 38 fF of extracted wiring) over the loads' gm at 0.5 uA:
+At the low end the outputs must recover from the latch's kick within the gap. The recipe takes the time constant as the capacitance on each output over the loads' gm. The capacitance counts the loads' gates, the latch inputs at cut-off (in a gap `MRT` is off and `s` falls through them until they turn off), the drain junctions of the pair and the load from the kit's hv cards, and 13 fF of wiring from the extracted cell (11.9 fF from `outp` to other nets, plus its 1.2 fF to `outn` once more for the differential mode). Both ends of the bias range are checked, each with its own row's gap:
 
-| Corner | Capacitance | gm | tau | 3 tau |
-|---|---|---|---|---|
-| tt | 61 fF | 5.76 uS | 10.6 ns | 31.7 ns |
-| `ss_3v0_125c` | 60 fF | 4.64 uS | 12.8 ns | 38.5 ns |
-| `ff_3v6_m40c` | 62 fF | 6.64 uS | 9.4 ns | 28.2 ns |
+| Corner | 0.5 uA: capacitance, gm | 3 tau, against 20 ns | 2.5 uA: 3 tau, against 50 ns |
+|---|---|---|---|
+| tt | 30 fF, 5.73 uS | 15.5 ns | 6.3 ns |
+| `ss_3v0_125c` | 29 fF, 4.62 uS | 19.1 ns | 8.1 ns |
+| `ff_3v6_m40c` | 30 fF, 6.62 uS | 13.6 ns | 5.3 ns |
 
-None meets the 20 ns gap, and the check is listed in `signoff/pending` with the attempts made. The recovery is slowest at the hot corner, because the loads' gm/ID falls with temperature, so the low end binds at `ss_3v0_125c` rather than at `ff_3v6_m40c`, where the review found case C2. The sweep below shows the same thing as a systematic offset of -1.5 mV there. The row does not run at `ss_3v0_125c` yet (see the last section).
+Every point meets its gap. The earlier cell took 38.5 ns at `ss_3v0_125c`, with 60 fF on each output, of which 38 fF was wiring along a channel-routed layout with shields. The compact layout below brought the wiring to 13 fF, and the loads went from 0.95/5 um to 0.65/3.5 um, which takes 7 fF of gate off each output at the same headroom. The recovery is slowest at the hot corner, because the loads' gm/ID falls with temperature, so the low end binds at `ss_3v0_125c` rather than at `ff_3v6_m40c`, where the review found case C2. The sweep without mismatch below reads -0.5 mV there, one grid step, where the earlier cell read -1.5 mV.
 
 ### Offset
 
@@ -93,61 +97,102 @@ The recipe refers each pair's mismatch to the input. The pair, the loads and the
 
     sigma^2 = sigma_pair^2 + (sigma_load^2 + sigma_input^2 + sigma_cross_p^2 + sigma_cross_n^2) / G^2
 
-The latch devices run at 1 to 2 V of overdrive, where the current-factor part is as large as the VT part. With the first latch (2/1 um cross pairs) the recipe predicted a sigma of 5.0 mV at tt, and 200 samples of the extracted cell gave 4.86 mV. The cross pairs are now 6/3 um, and the pair was widened until the recipe's 3 sigma stays under 14 mV, 30 % below the limit, at every corner and bias. The matching constant pools six decks of 300 pairs. Seven seeds of one such deck gave the 4/1 um PMOS pair a sigma of 3.04 to 3.51 mV, and the single deck used before had given 3.47 mV, 6 % above their mean. The bench reads a quarter of its 0.5 mV step low on average, which the prediction includes. On the extracted cell, 200 samples at tt (seeds 1 to 200 on the decks of `signoff sim`) gave a mean of -0.57 mV and a sigma of 3.54 mV, against the recipe's 3.58 mV.
+The latch devices run at 1 to 2 V of overdrive, where the current-factor part is as large as the VT part. The pair was widened until the recipe's 3 sigma stays under 14 mV, 30 % below the limit, at every corner and bias, and the shorter loads raise the recipe's sigma by 3 to 4 %. The bench reads a quarter of its 0.5 mV step low on average, which the prediction includes.
 
-`signoff run signoff/lfc.toml` on 2026-12-24 measured the rows on the extracted cell, 40 samples each. The two extra points were run on the same decks with the bias and gap of the other end, outside the configuration.
+`signoff run signoff/lfc.toml` on 2026-12-25 measured the rows on the extracted cell, 40 samples each.
 
 | Row | Corner | Predicted | Measured, mean -+ 3 sigma |
 |---|---|---|---|
-| `offset` (1 uA, 40 ns) | tt | -11.0 / +10.5 mV | -12.5 / +12.2 mV |
-| | `ss_3v0_125c` | -10.6 / +10.1 mV | -11.8 / +11.8 mV |
-| | `ff_3v6_m40c` | -11.9 / +11.4 mV | -13.2 / +12.7 mV |
-| `offset_bias_high` (2.5 uA, 50 ns) | tt | -10.1 / +9.6 mV | -11.2 / +10.9 mV |
-| | `ss_3v0_125c` | -9.8 / +9.3 mV | -10.8 / +10.5 mV |
-| | `ff_3v6_m40c`, extra | | -12.0 / +11.6 mV |
-| `offset_bias_low` (0.5 uA, 20 ns) | tt | -12.1 / +11.6 mV | -13.7 / +13.7 mV |
-| | `ff_3v6_m40c` | -13.0 / +12.5 mV | -13.4 / +13.0 mV |
-| | `ss_3v0_125c`, extra | -11.7 / +11.2 mV | -15.9 / +12.5 mV |
+| `offset` (1 uA, 40 ns) | tt | -11.5 / +11.0 mV | -11.4 / +13.0 mV |
+| | `ss_3v0_125c` | -11.1 / +10.6 mV | -10.7 / +11.6 mV |
+| | `ff_3v6_m40c` | -12.3 / +11.8 mV | -12.9 / +15.0 mV |
+| `offset_bias_high` (2.5 uA, 50 ns) | tt | -10.6 / +10.1 mV | -10.1 / +11.0 mV |
+| | `ss_3v0_125c` | -10.4 / +9.9 mV | -10.8 / +11.4 mV |
+| `offset_bias_low` (0.5 uA, 20 ns) | tt | -12.6 / +12.1 mV | -12.4 / +12.8 mV |
+| | `ss_3v0_125c` | -12.4 / +11.9 mV | -12.2 / +12.1 mV |
+| | `ff_3v6_m40c` | -13.5 / +13.0 mV | -12.5 / +12.6 mV |
 
-Every row meets the 20 mV limit, and every point but the extra one at `ss_3v0_125c` and 0.5 uA meets the 14 mV aim. That point has a mean of -1.7 mV and a sigma of 4.7 mV, so the slow recovery costs both a systematic offset and some sigma, which the recipe does not model. `make compare` holds the 14 predictions of the three rows within their band.
+Every row meets the 20 mV limit, now also at the slow, hot, low-bias point, and `make compare` holds all 16 offset predictions within their band. Every point but one meets the 14 mV aim. The offset row at `ff_3v6_m40c` reads +15.0 mV, with a mean of +1.05 mV and a sigma of 4.64 mV against the predicted 4.01 mV. It stays listed in `signoff/pending` (`plan:offset-aim`).
 
-These 40 fixed seeds fall differently on every extracted netlist, because the extraction numbers the devices in its own order. On the three layouts of this change the 40-sample sigma at tt came out 10 % above, 16 % below and 16 % above the sigma of 160 to 200 samples of the same cell, so a ratio of measured to predicted near the ends of the band does not by itself show a model error.
+We also tried 0.6/3 um loads with 2/1.5 um latch inputs, which the recipe expected to lower its sigma by 4 to 5 %. On the extracted cell the 40 samples met the aim everywhere (13.9 mV at worst, the same point), but at 0.5 uA the sigma fell far more than the recipe allows. 120 samples at `ff_3v6_m40c` gave 3.10 mV against the predicted 4.18 mV, and the 40 samples of the row put its upper figure at 0.61 of the prediction, below the band, so `make compare` failed. The recipe misses what the longer latch inputs do at low bias. Until it models that, the cell keeps the sizes whose predictions hold.
+
+These 40 fixed seeds fall differently on every extracted netlist, because the extraction numbers the devices in its own order. On earlier layouts the 40-sample sigma at tt came out 10 % above to 16 % below the sigma of 160 to 200 samples of the same cell, so a ratio of measured to predicted near the ends of the band does not by itself show a model error.
+
+### The latch's parasitics
+
+With the MIMs gone, each latch output carries about 380 fF, most of it the cross pairs' own gates, and the latch became far more sensitive to an imbalance between its two halves. On the schematic with 6/3 um cross pairs, 1 fF from `qa` to `VSS` moved the offset at tt by 6.5 mV. Wider latch inputs did not change that (6.0 and 6.5 mV with 4 and 8 um), but 12/3 um cross pairs brought it to 2.5 mV, so the cross pairs were doubled. The recipe's sigma hardly notices, because the cross pairs count through the preamplifier's gain.
+
+Even so, the first compact layouts read systematic offsets of -40.5 to +5.5 mV at `--samples 0`, and each came from a few tenths of a fF. We found them in the couplings of the extracted netlist, and for two of the layouts by taking the capacitors of one net at a time out of it:
+
+| Step on the way to the final cell | Offset at tt, 1 uA, 40 ns: both / PHI1 / PHI2 | What the extraction showed |
+|---|---|---|
+| NOR split between the ends of the latch rows, `PHI1` west and `PHI2` east | -6.5 / -10.0 / -6.5 mV, and -40.5 mV on `PHI1` at 2.5 uA | `latchb` 0.8 fF more on `qb` than on `qa`, `PHI1` 0.3 fF on `qa` and `PHI2` 0.3 fF on `qb` |
+| NOR in rows of its own, `PHI1` west and `PHI2` east | -8.5 / -8.5 / -10.5 mV | `latchb` in the channel where the `qa` and `qb` tracks cross, 0.9 fF more on `qb` |
+| resets in a row of their own, with the NOR's NMOS at its ends | +4.5 / -1.0 / +4.5 mV | `PHI1` 0.44 fF to `a`, `PHI2` 0.44 fF to `b` |
+| NOR at the east end of two rows on top | +3.5 / +3.0 / +3.5 mV | 0.55 fF more to `VSS` on `qa`, 0.91 fF from `tb` to `qb` against 0.72 fF from `da` to `qa` |
+| crossing tracks swap lanes | +3.5 / +2.5 / +3.5 mV | |
+| 12/3 um cross pairs, 0.65/3.5 um loads | +1.5 / +1.5 / +1.5 mV | |
+| `da` and `tb` columns at the edges | +1.5 / +1.0 / +1.5 mV | |
+| taps' stubs 2 um clear of the devices | +0.5 / +0.5 / +0.5 mV | |
+| taps' stubs mirrored | 0 / 0 / 0 mV | `qa` and `qb` within 0.01 fF in total |
+
+The steps ran with the sizes of their day, so they show the trend rather than each step's exact share. The rules that came out of this are in "Comparator layout".
 
 ### Phases and the sweep without mismatch
 
-Both phases decide with one latch, and in the converter every decision before a trip is a clear no. The bench therefore gives each counted decision a no in the phase before it, with `INP` 100 mV above the threshold until 85 ns into that phase. With `phase=1` only the `PHI1` decision counts, with `phase=2` only the `PHI2` one, and the default counts both. A sweep at `--samples 0` on the extracted cell (`tool/study.sh`, sign-off options, 2026-12-24) printed:
+Both phases decide with one latch, and in the converter every decision before a trip is a clear no. The bench therefore gives each counted decision a no in the phase before it, with `INP` 100 mV above the threshold until 85 ns into that phase. With `phase=1` only the `PHI1` decision counts, with `phase=2` only the `PHI2` one, and the default counts both. A sweep at `--samples 0` on the extracted cell (`tool/study.sh`, sign-off options, 2026-12-25) printed:
 
 | Corner | 1 uA, 40 ns: both / PHI1 / PHI2 | 2.5 uA, 50 ns | 0.5 uA, 20 ns |
 |---|---|---|---|
-| tt | -0.5 / -1.0 / -0.5 mV | -0.5 / -0.5 / -0.5 mV | -0.5 / -0.5 / -0.5 mV |
-| `ss_3v0_125c` | -0.5 / -0.5 / -0.5 mV | -0.5 / -0.5 / -0.5 mV | -1.5 / -1.5 / -1.5 mV |
-| `ff_3v6_m40c` | -0.5 / -1.0 / -0.5 mV | -0.5 / -1.0 / -0.5 mV | -0.5 / -0.5 / -0.5 mV |
+| tt | 0 / 0 / 0 mV | 0 / 0 / 0 mV | -0.5 / -0.5 / -0.5 mV |
+| `ss_3v0_125c` | 0 / 0 / 0 mV | 0 / 0 / 0 mV | -0.5 / -0.5 / -0.5 mV |
+| `ff_3v6_m40c` | +0.5 / +0.5 / +0.5 mV | 0 / 0 / 0 mV | -0.5 / -0.5 / -0.5 mV |
 
-The phases agree within one 0.5 mV step everywhere. The first build read +10.46 mV at `ff_3v6_m40c`, 0.5 uA and 20 ns, and all its samples tripped on the same phase (review case C2).
+The phases agree at every point. The first build read +10.46 mV at `ff_3v6_m40c`, 0.5 uA and 20 ns, and all its samples tripped on the same phase (review case C2).
 
 ### Latch
 
-The recipe also checks the latch's regeneration at the slow corner. At the metastable point the NMOS cross pair (6/3 um) has 126 uS at `ss_3v0_125c`, and it must resolve about 512 fF on each output (its own MIM, twice the MIM across the outputs, the wiring that the extraction shows and the gates of the cross pairs). That is a time constant of 4.05 ns, and a 0.5 mV input, 1.9 mV after the preamplifier, grows to half the supply in 27.1 ns, under the recipe's bound of a tenth of the 450 ns phase. `make study-latch` holds the input of the extracted cell 2 mV and 20 mV below the threshold at `ss_3v0_125c` and printed decisions 76.6 ns and 57.5 ns after the enable edge on 2026-12-24, so the time constant from simulation is 8.26 ns, twice the hand figure. With the 2/1 um cross pairs of the first latch the same study gave 3.42 ns against 3.14 ns. The recipe therefore misses about half of what slows the larger cross pairs, and the decision at 2 mV comes 77 ns into the phase, beyond the recipe's own bound of 45 ns. `RST` still keeps about 360 ns of the 450 ns phase at a 0.5 mV input, more than twice the 178 ns that the reset switch needs at the slow corner, but the bound and the model wait in `signoff/pending` for the converter's gain bench.
+At the metastable point both sides of the latch are CMOS inverters with their inputs tied to their outputs, so `MXA` and `MCA` act as two diodes in series, fed from `VDD` through `MRT` and `MRA`, which both sit in triode. The recipe finds the side current from that stack, takes the gm of both cross pairs at their diode points, and counts on each output the gates of the far cross pair, the drain share of the near one's channel charge, the Miller-doubled overlaps between `qa` and `qb`, the junctions, the inverter's gates and 37 fF of extracted wiring (28.7 fF from `qa` to other nets plus its 8.2 fF to `qb`):
 
-Every switching net of the latch, the enable and the output buffer carries an 8 by 8 um MIM (about 97 fF), and two more sit across the latch pairs. They slow the latch to a few ns, which costs nothing at a 450 ns phase but keeps ngspice from diverging on the clock edges (see `doc/reports/simulation-cost.md`). They add at most about 8 uA of supply current at 1 MHz (12 x 97 fF x 3.3 V x 2 MHz).
+| Corner | Side current | gm, NMOS + PMOS | Capacitance | tau |
+|---|---|---|---|---|
+| tt | 37.9 uA | 173 + 88 uS | 397 fF | 1.53 ns |
+| `ss_3v0_125c` | 20.1 uA | 96 + 53 uS | 379 fF | 2.55 ns |
+| `ff_3v6_m40c` | 66.9 uA | 283 + 132 uS | 414 fF | 1.00 ns |
+
+On the schematic, without wiring, the same model came within 1, 3 and 6 % of the simulated time constant at these corners. The earlier model took the NMOS pair's gm at VDD/2 and counted only the gates. It gave half the simulated time constant, because the stack limits the side current to about a quarter of what the NMOS pair would carry at VDD/2, and the drain share and the overlaps add half again to the gates. `make study-latch` holds the input of the extracted cell 2 mV and 20 mV below the threshold at `ss_3v0_125c` and printed decisions 23.7 ns and 18.3 ns after the enable edge on 2026-12-25, so the time constant from simulation is 2.34 ns, 8 % below the model's 2.55 ns. A 0.5 mV input, 1.9 mV after the preamplifier, reaches half the supply in 17.0 ns by the model, under the recipe's bound of a tenth of the 450 ns phase, and the decision at 2 mV comes 24 ns into the phase. The model's figure leaves out the time the latch takes to reach its metastable point after the enable edge, about 3.5 time constants on the schematic.
 
 ### Offset bench
 
-`benches/offset.sp` searches the input by successive approximation on a 0.5 mV grid from -64 to +64 mV. Each of its eight steps is one transient of 1.3 us, that is 1.3 clock periods, with the input held by `alter`, so a sample costs 10.4 periods in place of the 66 of the earlier ramp. The search keeps the highest grid point that trips, as a ramp from above would find it, and prints `offset_mv`. A comparator that never trips prints -64 mV, and `tests/offset_bench.test` covers the search. At `--samples 0` on the extracted cell the search and the old ramp (`benches/offset_ramp.sp`, kept for this comparison) read -0.50 and -0.57 mV at tt, -0.50 and -0.60 mV at `ss_3v0_125c` and -0.50 and -0.55 mV at `ff_3v6_m40c`, so they agree within 0.1 mV. The ramp reads the input at the first trip to the nearest time point, and the search reads the grid point below it.
+`benches/offset.sp` searches the input by successive approximation on a 0.5 mV grid from -64 to +64 mV. Each of its eight steps is one transient of 1.3 us, that is 1.3 clock periods, with the input held by `alter`, so a sample costs 10.4 periods. The search keeps the highest grid point that trips, as a ramp from above would find it, and prints `offset_mv`. A comparator that never trips prints -64 mV, and `tests/offset_bench.test` covers the search. The kept ramp (`benches/offset_ramp.sp`) read -0.04 mV at tt on the schematic and +0.46 mV on the extracted cell in `make study-cost` on 2026-12-25, where the search read 0 mV on both.
+
+Without the MIMs the bench needs more breakpoints. Besides the pacer 2 ns before every phase edge, it has breakpoints 1, 2 and 3 ns into every rising and every falling phase edge, where the enable NOR switches, and every 2 ns from 1 to 21 ns after every rising edge, while the latch decides. Before them, `signoff sim` stopped 16 of 120 mismatch samples at tt with a time step too small, 1.8 to 3 ns into a phase edge. With the edge pacers alone 1 of 120 still stopped, 8 ns after `PHI2` had risen, and with decision breakpoints 5 ns apart 1 of 120 at `ff_3v6_m40c`.
 
 ### Comparator layout
 
-`layout/lfc_comparator.tcl` draws the cell in Magic from the kit's generators. It reads the device sizes from `design/lfc.sizes.tcl` and the connections from the schematic's netlist, so the layout follows both without hand edits. The transistors sit in five rows, from the bottom: the NMOS loads with the NMOS cross pair, the other NMOS, every PMOS with its well on `VDD`, and two rows for the input quad. Each row has a tap stripe on its north side, an n+ stripe in the PMOS wells and a p+ stripe in the substrate.
+`layout/lfc_comparator.tcl` draws the cell in Magic from the kit's generators. It reads the device sizes from `design/lfc.sizes.tcl` and the connections from the schematic's netlist, so the layout follows both without hand edits. The transistors sit in eight rows, each mirrored about the cell's middle. From the bottom they are the bias devices, two rows for the input quad, the NMOS latch row (loads, NMOS cross pair and the inverters' NMOS), the PMOS latch row (`MRT` on the middle, latch inputs, PMOS cross pair and the inverters' PMOS), the resets, and two rows for the enable NOR and the second output inverter at the east end. Each row has a tap stripe on its north side, n+ in the PMOS wells and p+ in the substrate.
 
-Every source and drain leaves its device on Metal2 upwards into the channel above the row, and every gate leaves downwards into the channel below. In a channel each net has one horizontal Metal3 track, and each track runs east to a vertical Metal4 spine for its net. The 12 MIM units stand in two columns east of the spines and reach them on TopMetal1 straps. Column A holds the floating units across the latch at its top, with their bottom plates brought up to TopMetal1 beside them. Every other bottom plate lies on one Metal5 plane that is tied to the `VSS` spine and stops 3 um below the floating units.
+Every source and drain leaves its device on Metal2 upwards into the channel above the row, and every gate leaves downwards into the channel below. A source on the row's bulk net drops onto the tap stripe instead. In a channel each net has a short Metal3 track from its terminals to its own Metal4 column, which stands at the mean of the net's terminals, and the columns of the pins run on to the north edge, or to the south edge for `INP`, `INN` and `IBIAS`. The input quad puts `M1A` and `M1B` on one diagonal and `M2A` and `M2B` on the other, without dummies.
 
-The input pair is a common-centroid quad. The first quad row holds `M1A` and `M2A`, the second holds `M2B` and `M1B`, so each side of the pair has one unit on each diagonal. Each row has a dummy at both ends, with all its terminals on `tail`, which the sign-off's LVS drops as shorted. Every half of the preamplifier and latch is the mirror image of the other half about the middle of its group, and the devices beside a group present the same nets on either side: the output inverter on `qb` and its dummy on `qa`, then the bias devices, whose gates do not switch.
+The matched nets are balanced by placement, not by shields or padded tracks:
 
-The matched nets `outp`/`outn`, `a`/`b` and `qa`/`qb` need more care than their devices. A first version routed them like every other net, and 9 fF between `latchb` and `qb` along neighbouring spines made the latch resolve the same way whatever the input (-280 mV at tt without mismatch). The pairs now run on neighbouring tracks and spines with a `VSS` shield on each side. `outp` and `outn` have a shield of their own on each side, one track pitch away, so that they carry less wiring capacitance. Each pair's tracks start together and end together at the farther of the two spines. The MIM units of `qa`, `a`, `b` and `qb` sit in that order in column B, with the mirrored pair `da` and `tb` and the common `latchb` between their straps, and the slots beside the group stay empty. An earlier arrangement put 1 fF more of `s` and `nor1` on `a` than on `b` and shifted the extracted offset by up to 6.5 mV at `ff_3v6_m40c` and 0.5 uA. The top-plate spines of `a` and `qa` are 4.6 and 2.3 um longer than they need to be, so that they carry the same capacitance as those of `b` and `qb` (about 0.12 fF per um).
+* Every matched device sits at the same distance from the middle as its partner, drawn as its mirror image, and the columns of `outp` and `outn`, `a` and `b`, `qa` and `qb` are mirror images too. `latchb` and `tail` have their columns on the middle.
+* Two nets of a pair take lanes of their own in a channel, with an empty lane on either side. Where their tracks must cross, as `qa` and `qb` do to reach the far cross-pair gate, they swap lanes from one channel to the next.
+* A switching net never shares a channel with the crossing tracks of `qa` and `qb`, so the resets have a row of their own above the latch.
+* `PHI1` and `PHI2` stay together at the east end, away from both halves.
+* `VSS` leaves at the west edge and `VDD` at the east, so that each half sees about as much of the two supplies together, and the stub from a tap to its supply column keeps 2 um from the last device.
 
-The extracted cell now couples the pairs almost equally to every other net. Between mirror-image couplings the largest differences are 0.21 fF (`TRIP` to `a` and to `b`), 0.20 fF (`qa` to `da` against `qb` to `tb`) and 0.17 fF (`VSS` to `outp` and to `outn`). The sweep without mismatch above reads -0.5 mV, one grid step, at every point but the slow, hot, low-bias one.
+In the extracted cell `qa` and `qb` carry 28.65 and 28.64 fF of wiring, and `outp` and `outn` 11.90 and 11.96 fF. The largest differences between mirror-image couplings are `qa` to `da` against `qb` to `tb` (0.42 and 0.27 fF) and the two supplies on `qa` and `qb` (11.21 and 11.49 fF to `VSS`, 5.76 and 5.62 fF to `VDD`), which nearly cancel. The sweep above reads within one grid step at every point.
 
-The cell measures 10589 um2 in the sign-off's area figure. The two MIM columns and the 6/3 um cross pairs take most of it.
+The cell measures 3,418 um2 in the sign-off's area figure, against 10,589 um2 for the earlier cell, and its extracted netlist holds 227 wire resistors.
+
+### Supply current
+
+`make study-supply` runs the extracted cell for four clock periods with `INP` 20 mV above the threshold, which stands for all but the last decision of a conversion, and prints the mean supply current including the 1 uA that `IBIAS` sinks. On 2026-12-25 it printed 9.64 uA at tt, 9.71 uA at `ff_3v0_125c` and 8.44 to 11.00 uA over the nine corners. By hand, at tt: the bias diode and the tail draw 5 uA, the latch output that goes high takes about 1.25 pC per decision (380 fF to 3.3 V), which at two decisions a period is 2.5 uA, the side current of about 38 uA flows in both halves for some 10 ns while the latch resolves (1.5 uA), and the NOR and the inverters add a few tenths of a uA, about 9.3 uA in all, against the 9.64 uA simulated. For the earlier cell about 18 uA at ff and 125 C was reported with the issue for this change, of which its MIMs' charging was about 8 uA. That figure was not measured again here.
+
+### Without the MIMs
+
+The cell has no capacitor that only the simulator needs. The converter's and the offset's benches carry the breakpoints instead (see "Offset bench" and "On the extracted cells"). The MIMs were tried back in as the first remedy, and did not cure the converter. On the schematics, at tt and `ff_3v6_m40c` at 100 nA with the old second pacer, all twelve passed. Of the groups tried alone, the enable's two, the outputs' three and the buffer's three stopped, and only the four on `s`, `a`, `b` and across `a` and `b` passed. Over the extracted cells even those four stopped at tt. A 125 nA current into each preamplifier output, which keeps the loads from floating when the node is far from the threshold, did not help either.
 
 ## Clock generator
 
@@ -242,11 +287,27 @@ With the three pacers, the divider's MIMs and `xmu=0.4` were each taken out in t
 
 So both stay. Each is there for the simulator, not for the circuit. A run of the extracted control cell alone, with the extracted integrator as its load and without the MIMs, which was reported with the issue for this change and not repeated here, toggled once per `TRIP` pulse at the four extreme and skewed corners. The converter without them counts right at tt when ngspice takes shorter steps (`trtol=7`, about twice the time points). The extra toggles that the converter without them showed at tt came on a `TRIP` of 0.001 to 0.05 V, which is far below the switching threshold of the inverters that drive `RST` and `RSTB` (near VDD/2), so no real divider can toggle on it. They came from steps in which the divider's loop was solved into its other state.
 
+With the lean comparator the converter's second pacer changed. The comparator's MIMs had kept its enable and its decision slow. Without them, the converter over the extracted cells stopped at 10 of the 18 points of `make study-converter`, with breakpoints 15, 25, 35 and 45 ns after each clock edge (a comparator with 0.65/3.5 um loads and 2/1 um latch inputs, one step before the final sizes). Every stop came 17 to 27 ns after a falling clock edge, as `PHI2` rose through about 1 V and the enable NOR began to switch, and the run's last steps there were 2 to 3 ns long. These were tried on the schematics of all four cells, mostly at tt at 100 nA, `ff_3v6_m40c` at 100 nA and `ff_3v0_125c` at 50 nA, in runs of up to 60 clock periods:
+
+| Change | Stopped |
+|---|---|
+| none | 3 of 3 |
+| the divider cut off from `TRIP`, or the integrator's switch held open | 2 of 3 each |
+| 97 fF MIM on `latchb`, on `s`, on `qa` and `qb`, or on the output buffer's nets | every group stopped at tt or at `ff_3v6_m40c` |
+| all twelve MIMs of the earlier cell | 0 of 2 (tt and `ff_3v6_m40c` only) |
+| MIMs on `s`, `a`, `b` and across `a` and `b` | 0 of 2, but over the extracted cells it stopped at tt |
+| `itl4=5` or `30`, `abstol=1e-10`, `chgtol=1e-16`, `method=gear`, with or without `trtol=7` | at least 2 of 3 each |
+| a breakpoint every 2 ns from 12 to 60 ns after every clock edge, added | 0 of 8 at four corners, with the divider and cut off, and 0 of 4 over the extracted cells |
+| one every 4 ns, in place of the old second pacer | 2 of 12 at six corners, both at `ff_3v6_m40c` |
+
+So the stops come from steps that span the enable and the decision, which the clock generator times inside the cell, and the cure is again in the benches. `benches/resets.sp`, `benches/cost_converter.sp` and `benches/gap.sp` now put a breakpoint every 2 ns from 12 to 60 ns after every clock edge, in place of the four at 15 to 45 ns. `make study-converter` then met one `RST` pulse and one `OUT` toggle per conversion at all 18 points, first with the comparator one step before the final sizes and then with the final cell (see below).
+
 ## Layout rules
 
 * Each kit resistor is one straight body from its PCell, never pieces in series joined in metal. LVS merges such pieces back, but every joint is a node of the extracted netlist that only wire resistance holds.
 * A MIM's bottom plate is tied to its supply at one point, so that no supply current flows under the MIM.
 * A change to a drawn cell or to a converter bench is run with `make study-converter` before it lands.
+* Matched nets are balanced by placement: mirror-image devices and columns, lanes of their own with an empty lane on either side, and no switching net in a channel where a pair's tracks cross. A few tenths of a fF between the halves of the lean comparator's latch move its offset by a mV.
 
 The first two rules came from the first stop on the extracted cells. They did not cure it by themselves (see "On the extracted cells"), but they leave the clock generator with 92 wire resistors instead of 140, and its extraction ran at every corner once the benches had their third pacer.
 

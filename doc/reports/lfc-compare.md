@@ -5,26 +5,28 @@ The ratio is measured over predicted.
 
 | Row | Point | Predicted | Measured | Ratio | Band | Netlist | Verdict |
 |---|---|---|---|---|---|---|---|
-| offset | tt, 3sigma of 40 samples | -10.979 mV | -12.483 mV | 1.137 | 0.66 to 1.3 | layout | pass |
-| offset | tt, 3sigma of 40 samples | 10.479 mV | 12.183 mV | 1.1626 | 0.66 to 1.3 | layout | pass |
-| offset | ss_3v0_125c, 3sigma of 40 samples | -10.576 mV | -11.678 mV | 1.1042 | 0.66 to 1.3 | layout | pass |
-| offset | ss_3v0_125c, 3sigma of 40 samples | 10.076 mV | 11.653 mV | 1.1566 | 0.66 to 1.3 | layout | pass |
-| offset | ff_3v6_m40c, 3sigma of 40 samples | -11.861 mV | -13.092 mV | 1.1038 | 0.66 to 1.3 | layout | pass |
-| offset | ff_3v6_m40c, 3sigma of 40 samples | 11.361 mV | 12.517 mV | 1.1017 | 0.66 to 1.3 | layout | pass |
-| offset_bias_high | tt gap=50n ibias=2.5u, 3sigma of 40 samples | -10.107 mV | -11.242 mV | 1.1123 | 0.66 to 1.3 | layout | pass |
-| offset_bias_high | tt gap=50n ibias=2.5u, 3sigma of 40 samples | 9.607 mV | 10.942 mV | 1.1389 | 0.66 to 1.3 | layout | pass |
-| offset_bias_high | ss_3v0_125c gap=50n ibias=2.5u, 3sigma of 40 samples | -9.8494 mV | -10.809 mV | 1.0974 | 0.66 to 1.3 | layout | pass |
-| offset_bias_high | ss_3v0_125c gap=50n ibias=2.5u, 3sigma of 40 samples | 9.3494 mV | 10.484 mV | 1.1214 | 0.66 to 1.3 | layout | pass |
-| offset_bias_low | tt gap=20n ibias=0.5u, 3sigma of 40 samples | -12.102 mV | -13.695 mV | 1.1317 | 0.66 to 1.3 | layout | pass |
-| offset_bias_low | tt gap=20n ibias=0.5u, 3sigma of 40 samples | 11.602 mV | 13.72 mV | 1.1826 | 0.66 to 1.3 | layout | pass |
-| offset_bias_low | ff_3v6_m40c gap=20n ibias=0.5u, 3sigma of 40 samples | -13.037 mV | -13.32 mV | 1.0217 | 0.66 to 1.3 | layout | pass |
-| offset_bias_low | ff_3v6_m40c gap=20n ibias=0.5u, 3sigma of 40 samples | 12.537 mV | 12.945 mV | 1.0325 | 0.66 to 1.3 | layout | pass |
-| gap | tt | 30.05 ns | 30.789 ns | 1.0246 | 0.8 to 1.25 | layout | pass |
-| gap | tt | 30.05 ns | 30.576 ns | 1.0175 | 0.8 to 1.25 | layout | pass |
-| gap | ss_3v0_125c | 39.186 ns | 41.375 ns | 1.0559 | 0.8 to 1.25 | layout | pass |
-| gap | ss_3v0_125c | 39.186 ns | 40.937 ns | 1.0447 | 0.8 to 1.25 | layout | pass |
-| gap | ff_3v6_m40c | 23.17 ns | 23.385 ns | 1.0093 | 0.8 to 1.25 | layout | pass |
-| gap | ff_3v6_m40c | 23.17 ns | 23.266 ns | 1.0041 | 0.8 to 1.25 | layout | pass |
+| offset | tt, 3sigma of 40 samples | -11.476 mV | -11.406 mV | 0.99391 | 0.66 to 1.3 | layout | pass |
+| offset | tt, 3sigma of 40 samples | 10.976 mV | 12.956 mV | 1.1804 | 0.66 to 1.3 | layout | pass |
+| offset | ss_3v0_125c, 3sigma of 40 samples | -11.143 mV | -10.666 mV | 0.95723 | 0.66 to 1.3 | layout | pass |
+| offset | ss_3v0_125c, 3sigma of 40 samples | 10.643 mV | 11.591 mV | 1.0891 | 0.66 to 1.3 | layout | pass |
+| offset | ff_3v6_m40c, 3sigma of 40 samples | -12.269 mV | -12.876 mV | 1.0495 | 0.66 to 1.3 | layout | pass |
+| offset | ff_3v6_m40c, 3sigma of 40 samples | 11.769 mV | 14.976 mV | 1.2725 | 0.66 to 1.3 | layout | pass |
+| offset_bias_high | tt gap=50n ibias=2.5u, 3sigma of 40 samples | -10.595 mV | -10.073 mV | 0.9507 | 0.66 to 1.3 | layout | pass |
+| offset_bias_high | tt gap=50n ibias=2.5u, 3sigma of 40 samples | 10.095 mV | 11.048 mV | 1.0944 | 0.66 to 1.3 | layout | pass |
+| offset_bias_high | ss_3v0_125c gap=50n ibias=2.5u, 3sigma of 40 samples | -10.402 mV | -10.758 mV | 1.0342 | 0.66 to 1.3 | layout | pass |
+| offset_bias_high | ss_3v0_125c gap=50n ibias=2.5u, 3sigma of 40 samples | 9.9022 mV | 11.358 mV | 1.147 | 0.66 to 1.3 | layout | pass |
+| offset_bias_low | tt gap=20n ibias=0.5u, 3sigma of 40 samples | -12.638 mV | -12.39 mV | 0.9804 | 0.66 to 1.3 | layout | pass |
+| offset_bias_low | tt gap=20n ibias=0.5u, 3sigma of 40 samples | 12.138 mV | 12.79 mV | 1.0537 | 0.66 to 1.3 | layout | pass |
+| offset_bias_low | ss_3v0_125c gap=20n ibias=0.5u, 3sigma of 40 samples | -12.353 mV | -12.23 mV | 0.99007 | 0.66 to 1.3 | layout | pass |
+| offset_bias_low | ss_3v0_125c gap=20n ibias=0.5u, 3sigma of 40 samples | 11.853 mV | 12.13 mV | 1.0234 | 0.66 to 1.3 | layout | pass |
+| offset_bias_low | ff_3v6_m40c gap=20n ibias=0.5u, 3sigma of 40 samples | -13.454 mV | -12.548 mV | 0.93263 | 0.66 to 1.3 | layout | pass |
+| offset_bias_low | ff_3v6_m40c gap=20n ibias=0.5u, 3sigma of 40 samples | 12.954 mV | 12.598 mV | 0.97249 | 0.66 to 1.3 | layout | pass |
+| gap | tt | 30.05 ns | 29.034 ns | 0.96619 | 0.8 to 1.25 | layout | pass |
+| gap | tt | 30.05 ns | 28.921 ns | 0.96243 | 0.8 to 1.25 | layout | pass |
+| gap | ss_3v0_125c | 39.186 ns | 38.97 ns | 0.99449 | 0.8 to 1.25 | layout | pass |
+| gap | ss_3v0_125c | 39.186 ns | 38.82 ns | 0.99066 | 0.8 to 1.25 | layout | pass |
+| gap | ff_3v6_m40c | 23.17 ns | 22.053 ns | 0.95179 | 0.8 to 1.25 | layout | pass |
+| gap | ff_3v6_m40c | 23.17 ns | 21.955 ns | 0.94756 | 0.8 to 1.25 | layout | pass |
 | resets | tt iph=100n | 1 per conversion | 1 per conversion | 1 | 0.9 to 1.1 | schematic | pass |
 | resets | tt iph=50n | 1 per conversion | 1 per conversion | 1 | 0.9 to 1.1 | schematic | pass |
 | resets | ss_3v0_125c iph=100n | 1 per conversion | 1 per conversion | 1 | 0.9 to 1.1 | schematic | pass |
@@ -32,6 +34,6 @@ The ratio is measured over predicted.
 | resets | ff_3v6_m40c iph=100n | 1 per conversion | 1 per conversion | 1 | 0.9 to 1.1 | schematic | pass |
 | resets | ff_3v6_m40c iph=50n | 1 per conversion | 1 per conversion | 1 | 0.9 to 1.1 | schematic | pass |
 
-26 predictions: 26 pass, 0 fail. 0 measurements not predicted.
+28 predictions: 28 pass, 0 fail. 0 measurements not predicted.
 
 Not compared, left out by -rows: leakage.
