@@ -22,6 +22,9 @@ rpace2 pace2 0 1k
 vpace3 pace3 0 pulse(0 1 11n 1n 1n 1p 500n)
 rpace3 pace3 0 1k
 
+* operating point's iteration limit as in benches/resets.sp
+.option itl1=1000
+
 * start state as in benches/resets.sp
 .ic v(node)={vthresh + 100n * 1.29u / 5.3p} v(out)=0
 .ic v(xdut.xcmp.qa)={vdd} v(xdut.xcmp.qb)=0 v(xdut.xcmp.tb)={vdd} v(xdut.xcmp.da)=0 v(xdut.trip)=0

@@ -1,8 +1,13 @@
 * lfc_clockgen non-overlap gaps, with the comparator's enable inputs as the load
 xdut clk phi1 phi2 vdd 0 lfc_clockgen
-xload vth vth phi1 phi2 ibias trip vdd 0 lfc_comparator
+xload inp vth phi1 phi2 ibias trip vdd 0 lfc_comparator
 vvdd vdd 0 {vdd}
 vth vth 0 {vthresh}
+
+* The input sits 50 mV above the threshold, so that the latch, enabled at the operating
+* point, has an answer. With both inputs on VTHRESH the operating point of the lean
+* comparator converged only by ngspice's transient fallback.
+vinp inp 0 {vthresh + 0.05}
 ib ibias 0 1u
 ctrip trip 0 20f
 vclk clk 0 pulse(0 {vdd} 10n 5n 5n 495n 1u)

@@ -32,6 +32,10 @@ rpace2 pace2 0 1k
 * ngspice with a time step too small at 8 of 18 points within 30 clock periods.
 vpace3 pace3 0 pulse(0 1 11n 1n 1n 1p 500n)
 rpace3 pace3 0 1k
+* The operating point of the converter over its extracted cells needed more than the
+* default 100 Newton iterations at ff_3v6_m40c, 100 nA, where gmin and source stepping
+* then failed (make study-converter).
+.option itl1=1000
 .param iph=100n
 .csparam half={vdd/2} threshold={vthresh} middle={(vreset + vthresh) / 2}
 

@@ -202,17 +202,17 @@ The recipe estimates each gap as `(R + R_on) C ln(VDD / V_sw) + t_rise` (see `re
 
 | Corner | After PHI1 (ns) | After PHI2 (ns) |
 |---|---|---|
-| tt | 30.70 | 30.26 |
-| ss_3v0_125c | 41.18 | 40.63 |
-| ff_3v6_m40c | 23.36 | 22.99 |
-| ss_3v0_m40c | 32.35 | 31.86 |
-| ff_3v0_125c | 31.63 | 31.17 |
-| ss_passives_bcs | 27.78 | 27.30 |
-| ff_passives_wcs | 34.19 | 33.76 |
-| sf_3v0_125c | 31.70 | 31.25 |
-| fs_3v6_m40c | 31.07 | 30.62 |
+| tt | 29.04 | 28.92 |
+| ss_3v0_125c | 38.97 | 38.82 |
+| ff_3v6_m40c | 22.06 | 21.95 |
+| ss_3v0_m40c | 30.53 | 30.43 |
+| ff_3v0_125c | 29.90 | 29.77 |
+| ss_passives_bcs | 26.05 | 25.91 |
+| ff_passives_wcs | 32.56 | 32.47 |
+| sf_3v0_125c | 29.90 | 29.76 |
+| fs_3v6_m40c | 29.38 | 29.32 |
 
-Every gap lies within 20 to 50 ns, and the two gaps differ by at most 0.55 ns. The sign-off notes that the gap bench's operating point converged only through ngspice's transient fallback, which may leave a node unsettled at the start. The bench measures the third clock period, long after the delay nodes (time constant about 30 ns) have settled. The recipe predicted 30.0, 39.2 and 23.2 ns at the three CI corners. A first version without the resistors, which delayed through long-channel gates alone, gave 6.9 to 15.9 ns over seven of these corners, a spread of 2.3 against the 2.5 that the range allows.
+These are from the run of 2026-12-25 with the lean comparator as the load. Every gap lies within 20 to 50 ns, and the two gaps differ by at most 0.15 ns. With the earlier comparator, whose phase wiring was longer, the gaps were 1.0 to 2.2 ns longer (23.0 to 41.2 ns). The sign-off used to note that the gap bench's operating point converged only through ngspice's transient fallback at `ff_3v6_m40c`. The bench now holds the comparator's input 50 mV above the threshold, so that the enabled latch has an answer at the operating point, and in `make study-gap` the same corner then needed only dynamic gmin stepping. The bench measures the third clock period, long after the delay nodes (time constant about 30 ns) have settled. The recipe predicted 30.0, 39.2 and 23.2 ns at the three CI corners. A first version without the resistors, which delayed through long-channel gates alone, gave 6.9 to 15.9 ns over seven of these corners, a spread of 2.3 against the 2.5 that the range allows.
 
 ### Clock generator layout
 
@@ -300,7 +300,23 @@ With the lean comparator the converter's second pacer changed. The comparator's 
 | a breakpoint every 2 ns from 12 to 60 ns after every clock edge, added | 0 of 8 at four corners, with the divider and cut off, and 0 of 4 over the extracted cells |
 | one every 4 ns, in place of the old second pacer | 2 of 12 at six corners, both at `ff_3v6_m40c` |
 
-So the stops come from steps that span the enable and the decision, which the clock generator times inside the cell, and the cure is again in the benches. `benches/resets.sp`, `benches/cost_converter.sp` and `benches/gap.sp` now put a breakpoint every 2 ns from 12 to 60 ns after every clock edge, in place of the four at 15 to 45 ns. `make study-converter` then met one `RST` pulse and one `OUT` toggle per conversion at all 18 points, first with the comparator one step before the final sizes and then with the final cell (see below).
+So the stops come from steps that span the enable and the decision, which the clock generator times inside the cell, and the cure is again in the benches. `benches/resets.sp`, `benches/cost_converter.sp` and `benches/gap.sp` now put a breakpoint every 2 ns from 12 to 60 ns after every clock edge, in place of the four at 15 to 45 ns. `make study-converter` then met one `RST` pulse and one `OUT` toggle per conversion at all 18 points with the comparator one step before the final sizes. With the final cell one run failed its operating point (`ff_3v6_m40c`, 100 nA): gmin and source stepping both failed after the default 100 Newton iterations, and with `itl1=1000` the same deck converged at once, so `benches/resets.sp` and `benches/cost_converter.sp` set it. `benches/gap.sp` now holds the comparator's input 50 mV above the threshold, because with both inputs on it the latch, enabled at the operating point, had no answer and the sign-off's run at `ff_3v6_m40c` reached its operating point only by ngspice's transient fallback.
+
+`make study-converter` on the final cell, on 2026-12-25, six runs at a time on six cores while the 2-core CI ran on the other two:
+
+| Corner | 100 nA | 50 nA |
+|---|---|---|
+| tt | 4 conversions, 1.00 / 1.00, 826 ms | 4 conversions, 1.00 / 1.00, 856 ms |
+| `ss_3v0_125c` | 4, 1.00 / 1.00, 844 ms | 4, 1.00 / 1.00, 844 ms |
+| `ff_3v6_m40c` | 4, 1.00 / 1.00, 905 ms | 4, 1.00 / 1.00, 911 ms |
+| `ss_3v0_m40c` | 4, 1.00 / 1.00, 882 ms | 4, 1.00 / 1.00, 914 ms |
+| `ff_3v0_125c` | 4, 1.00 / 1.00, 870 ms | 4, 1.00 / 1.00, 796 ms |
+| `ss_passives_bcs` | 4, 1.00 / 1.00, 870 ms | 4, 1.00 / 1.00, 835 ms |
+| `ff_passives_wcs` | 4, 1.00 / 1.00, 935 ms | 4, 1.00 / 1.00, 841 ms |
+| `sf_3v0_125c` | 4, 1.00 / 1.00, 777 ms | 4, 1.00 / 1.00, 742 ms |
+| `fs_3v6_m40c` | 4, 1.00 / 1.00, 949 ms | 4, 1.00 / 1.00, 912 ms |
+
+Each entry gives the conversions counted, the `RST` pulses and `OUT` toggles per conversion, and the CPU per clock period under that load.
 
 ## Layout rules
 

@@ -71,6 +71,8 @@ Every figure in this section is from single runs on this machine (8 cores, ngspi
 
 `.ci/run` on a clean clone of this change (commit 4e48864, 8 cores, empty HOME) ran green in 10 min 36 s. Its lfc spec stage, now with the gap and reset-count benches, took 246 s and its faults 247 s. The 2-core run was not repeated for this change. With the redrawn clock generator and the three pacers, `.ci/run` on a clean clone (commit 652b9ed, `taskset -c 0,1`, empty HOME) ran green in 39 min 11 s on 2026-12-25, while `make study-converter` ran on the other six cores. Its lfc spec stage took 1,254 s and its faults 714 s.
 
+With the lean comparator, `.ci/run` on a clean clone of commit d480df3 under `taskset -c 0,1` with an empty HOME ran green in 40 min 26 s on 2026-12-25, while `make study-converter` ran on the other six cores, so the figure is an upper bound. Its lfc spec stage, now with 360 offset samples (`offset_bias_low` also at `ss_3v0_125c`), took 1,409 s and its faults 594 s.
+
 ## Consequence for the plan
 
 The proxy first measured about fourteen times the plan's old 40 ms per period, and the plan was revised to 200 ms and then to 350 ms. The converter over the lean comparator costs about 750 ms a period on the slower machine of 2026-12-25. At that rate the gain short form (about 420 periods) needs about 5.3 CPU-minutes per corner, and the INL short form (about 5,000 periods) about 63, which would take the INL row alone far past the plan's 25 minutes of CI on 8 cores. The converter's gain and INL benches therefore need fewer time points per clock period than the converter's benches now take, or a cheaper extraction of the supply nets. This is listed in `signoff/pending` (`plan:budget`).
