@@ -160,7 +160,7 @@ At the metastable point both sides of the latch are CMOS inverters with their in
 | `ss_3v0_125c` | 20.1 uA | 96 + 53 uS | 379 fF | 2.55 ns |
 | `ff_3v6_m40c` | 66.9 uA | 283 + 132 uS | 414 fF | 1.00 ns |
 
-On the schematic, without wiring, the same model came within 1, 3 and 6 % of the simulated time constant at these corners. The earlier model took the NMOS pair's gm at VDD/2 and counted only the gates. It gave half the simulated time constant, because the stack limits the side current to about a quarter of what the NMOS pair would carry at VDD/2, and the drain share and the overlaps add half again to the gates. `make study-latch` holds the input of the extracted cell 2 mV and 20 mV below the threshold at `ss_3v0_125c` and printed decisions 23.7 ns and 18.3 ns after the enable edge on 2026-12-25, so the time constant from simulation is 2.34 ns, 8 % below the model's 2.55 ns. A 0.5 mV input, 1.9 mV after the preamplifier, reaches half the supply in 17.0 ns by the model, under the recipe's bound of a tenth of the 450 ns phase, and the decision at 2 mV comes 24 ns into the phase. The model's figure leaves out the time the latch takes to reach its metastable point after the enable edge, about 3.5 time constants on the schematic.
+On the schematic of the first lean cell (6/3 um cross pairs, 0.95/5 um loads), without wiring, the same model came within 1, 3 and 6 % of the simulated time constant at these corners. The earlier model took the NMOS pair's gm at VDD/2 and counted only the gates. It gave half the simulated time constant, because the stack limits the side current to about a quarter of what the NMOS pair would carry at VDD/2, and the drain share and the overlaps add half again to the gates. `make study-latch` holds the input of the extracted cell 2 mV and 20 mV below the threshold at `ss_3v0_125c` and printed decisions 23.7 ns and 18.3 ns after the enable edge on 2026-12-25, so the time constant from simulation is 2.34 ns, 8 % below the model's 2.55 ns. A 0.5 mV input, 1.9 mV after the preamplifier, reaches half the supply in 17.0 ns by the model, under the recipe's bound of a tenth of the 450 ns phase, and the decision at 2 mV comes 24 ns into the phase. The model's figure leaves out the time the latch takes to reach its metastable point after the enable edge, about 3.5 time constants on the schematic.
 
 ### Offset bench
 
