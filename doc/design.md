@@ -287,7 +287,7 @@ With the three pacers, the divider's MIMs and `xmu=0.4` were each taken out in t
 
 So both stay. Each is there for the simulator, not for the circuit. A run of the extracted control cell alone, with the extracted integrator as its load and without the MIMs, which was reported with the issue for this change and not repeated here, toggled once per `TRIP` pulse at the four extreme and skewed corners. The converter without them counts right at tt when ngspice takes shorter steps (`trtol=7`, about twice the time points). The extra toggles that the converter without them showed at tt came on a `TRIP` of 0.001 to 0.05 V, which is far below the switching threshold of the inverters that drive `RST` and `RSTB` (near VDD/2), so no real divider can toggle on it. They came from steps in which the divider's loop was solved into its other state.
 
-With the lean comparator the converter's second pacer changed. The comparator's MIMs had kept its enable and its decision slow. Without them, the converter over the extracted cells stopped at 10 of the 18 points of `make study-converter`, with breakpoints 15, 25, 35 and 45 ns after each clock edge (a comparator with 0.65/3.5 um loads and 2/1 um latch inputs, one step before the final sizes). Every stop came 17 to 27 ns after a falling clock edge, as `PHI2` rose through about 1 V and the enable NOR began to switch, and the run's last steps there were 2 to 3 ns long. These were tried on the schematics of all four cells, mostly at tt at 100 nA, `ff_3v6_m40c` at 100 nA and `ff_3v0_125c` at 50 nA, in runs of up to 60 clock periods:
+With the lean comparator the converter's second pacer changed. The comparator's MIMs had kept its enable and its decision slow. Without them, the converter over the extracted cells stopped at 10 of the 18 points of `make study-converter`, with breakpoints 15, 25, 35 and 45 ns after each clock edge (the comparator with its final sizes, before its taps' stubs were mirrored). Every stop came 17 to 27 ns after a falling clock edge, as `PHI2` rose through about 1 V and the enable NOR began to switch, and the run's last steps there were 2 to 3 ns long. These were tried on the schematics of all four cells, mostly at tt at 100 nA, `ff_3v6_m40c` at 100 nA and `ff_3v0_125c` at 50 nA, in runs of up to 60 clock periods:
 
 | Change | Stopped |
 |---|---|
@@ -300,7 +300,7 @@ With the lean comparator the converter's second pacer changed. The comparator's 
 | a breakpoint every 2 ns from 12 to 60 ns after every clock edge, added | 0 of 8 at four corners, with the divider and cut off, and 0 of 4 over the extracted cells |
 | one every 4 ns, in place of the old second pacer | 2 of 12 at six corners, both at `ff_3v6_m40c` |
 
-So the stops come from steps that span the enable and the decision, which the clock generator times inside the cell, and the cure is again in the benches. `benches/resets.sp`, `benches/cost_converter.sp` and `benches/gap.sp` now put a breakpoint every 2 ns from 12 to 60 ns after every clock edge, in place of the four at 15 to 45 ns. `make study-converter` then met one `RST` pulse and one `OUT` toggle per conversion at all 18 points with the comparator one step before the final sizes. With the final cell one run failed its operating point (`ff_3v6_m40c`, 100 nA): gmin and source stepping both failed after the default 100 Newton iterations, and with `itl1=1000` the same deck converged at once, so `benches/resets.sp` and `benches/cost_converter.sp` set it. `benches/gap.sp` now holds the comparator's input 50 mV above the threshold, because with both inputs on it the latch, enabled at the operating point, had no answer and the sign-off's run at `ff_3v6_m40c` reached its operating point only by ngspice's transient fallback.
+So the stops come from steps that span the enable and the decision, which the clock generator times inside the cell, and the cure is again in the benches. `benches/resets.sp`, `benches/cost_converter.sp` and `benches/gap.sp` now put a breakpoint every 2 ns from 12 to 60 ns after every clock edge, in place of the four at 15 to 45 ns. `make study-converter` then met one `RST` pulse and one `OUT` toggle per conversion at all 18 points with the same comparator. With the final cell one run failed its operating point (`ff_3v6_m40c`, 100 nA): gmin and source stepping both failed after the default 100 Newton iterations, and with `itl1=1000` the same deck converged at once, so `benches/resets.sp` and `benches/cost_converter.sp` set it. `benches/gap.sp` now holds the comparator's input 50 mV above the threshold, because with both inputs on it the latch, enabled at the operating point, had no answer and the sign-off's run at `ff_3v6_m40c` reached its operating point only by ngspice's transient fallback.
 
 `make study-converter` on the final cell, on 2026-12-25, six runs at a time on six cores while the 2-core CI ran on the other two:
 
