@@ -127,9 +127,10 @@ foreach stub $stubs {
     lassign $stub kind row net x
     if {$kind in {tap mirror}} continue
     if {$kind eq "bulk"} {set kind sd}
-    dict lappend net_xs $net $x
     set channel [channel_of $row $kind]
+    dict lappend net_xs $net $x
     dict lappend net_channels $net $channel
+    dict lappend channel_xs $channel $net $x
 }
 foreach net [dict keys $net_xs] {
     set channels [dict get $net_channels $net]
@@ -218,12 +219,6 @@ foreach group $order {
 # Tracks: each net's terminals and column in a channel. The nets of a pair take lanes of
 # their own with an empty lane on either side, so that both see the same neighbours, and
 # the other nets are packed into further lanes by the left edge.
-foreach stub $stubs {
-    lassign $stub kind row net x
-    if {$kind in {tap mirror}} continue
-    if {$kind eq "bulk"} {set kind sd}
-    dict lappend channel_xs [channel_of $row $kind] $net $x
-}
 set crossed {}
 foreach channel [lsort -integer [dict keys $channel_xs]] {
     set list [dict get $channel_xs $channel]
@@ -283,8 +278,6 @@ proc lanes {channel} {
 
 # Rows in y, devices, stubs and taps
 set y 0.0
-set layout_west 0.0
-set layout_east 0.0
 for {set row 0} {$row < $row_count} {incr row} {
     lassign [lindex $rows $row] type bulk
     set devices [dict get $row_devices $row]
@@ -314,8 +307,6 @@ for {set row 0} {$row < $row_count} {incr row} {
     set both [expr {$bulk_side != 0 && [llength [lindex $rows $row 2]] > 0}]
     set west [expr {[dict get $row_edge $row -1] - ($bulk_side < 0 || $both ? 2.5 : 1.0)}]
     set east [expr {[dict get $row_edge $row 1] + ($bulk_side > 0 || $both ? 2.5 : 1.0)}]
-    set layout_west [expr {min($layout_west, $west - 1.0)}]
-    set layout_east [expr {max($layout_east, $east + 1.0)}]
 
     # bulk tap along the row, north of the devices
     set tap0 [expr {$oy + 0.095 + $wmax / 2.0 + 1.0}]
@@ -351,17 +342,12 @@ foreach stub $stubs {
             rect via1 [expr {$x - 0.13}] [expr {$middle - 0.13}] [expr {$x + 0.13}] [expr {$middle + 0.13}]
             continue
         }
-        bulk {
+        bulk - mirror {
             set track [track_y [channel_of $row sd] $net]
             rect metal2 [expr {$x - 0.15}] [expr {$tap0 + 0.05}] [expr {$x + 0.15}] [expr {$track + 0.15}]
             rect via1 [expr {$x - 0.13}] [expr {$tap0 + 0.17}] [expr {$x + 0.13}] [expr {$tap1 - 0.17}]
-        }
-        mirror {
-            # the same stub, ending open, so that both halves of the row see it
-            set track [track_y [channel_of $row sd] $net]
-            rect metal2 [expr {$x - 0.15}] [expr {$tap0 + 0.05}] [expr {$x + 0.15}] [expr {$track + 0.15}]
-            rect via1 [expr {$x - 0.13}] [expr {$tap0 + 0.17}] [expr {$x + 0.13}] [expr {$tap1 - 0.17}]
-            continue
+            # the mirror is the same stub ending open, so that both halves of the row see it
+            if {$kind eq "mirror"} continue
         }
         sd {
             set track [track_y [channel_of $row sd] $net]

@@ -337,8 +337,8 @@ if {[llength $over_target]} {
 #
 #   VDD = V_rt(2 I) + V_ra(I) + VSG_c(I) + VGS_x(I)
 #
-# It is a quarter of what the NMOS cross pair would carry at VDD/2 (15 uA against
-# 60 uA at ss_3v0_125c), so the outputs sit near 1 V at every corner. Both cross
+# It is a sixth of what the NMOS cross pair would carry at VDD/2 (20 uA against
+# 120 uA at ss_3v0_125c), so the outputs sit near 1 V at every corner. Both cross
 # pairs add gm, and the decision grows with
 #
 #   tau = C_q / (gm_n + gm_p - gds_n - gds_p)
@@ -357,9 +357,16 @@ if {[llength $over_target]} {
 # each output counts, for the differential mode, its capacitance to other nets in the
 # extracted cell plus its coupling to the other output once more (28.7 + 8.2 fF on qa).
 set c_wire_q 37e-15
-set latch_sizes [dict create w_tail 4.0 l_tail 0.4 w_input $w_latch l_input $l_latch \
-        w_cross $w_cross l_cross $l_cross w_reset 0.5 w_inverter_p 1.0 l_inverter_p 0.4 \
-        w_inverter_n 0.5 l_inverter_n 0.45 diffusion 0.34]
+set pmos_logic {l 0.4 ng 1}
+set nmos_logic {l 0.45 ng 1}
+set w_tail_switch 4.0
+set w_reset 0.5
+set w_inverter_p 1.0
+set w_inverter_n 0.5
+set latch_sizes [dict create w_tail $w_tail_switch l_tail [dict get $pmos_logic l] w_input $w_latch l_input $l_latch \
+        w_cross $w_cross l_cross $l_cross w_reset $w_reset w_inverter_p $w_inverter_p \
+        l_inverter_p [dict get $pmos_logic l] w_inverter_n $w_inverter_n l_inverter_n [dict get $nmos_logic l] \
+        diffusion $diffusion]
 
 # VDS at which a device carries CURRENT. Below the tables' first VDS the device is
 # taken as a resistor. A current it cannot carry returns VDD, which the stack reads
@@ -467,8 +474,6 @@ if {$t_regen > 0.1 * $phase} {
     unmet gain [format "latch regeneration %.1f ns at ss_3v0_125c exceeds a tenth of the phase" [expr {$t_regen * 1e9}]]
 }
 
-set pmos_logic {l 0.4 ng 1}
-set nmos_logic {l 0.45 ng 1}
 device lfc_comparator MB sg13_hv_pmos {w 2 l 2 ng 1}
 device lfc_comparator MT sg13_hv_pmos [list w [expr {2 * $tail_ratio}] l 2 ng 1]
 foreach unit {M1A M1B M2A M2B} {
@@ -477,9 +482,10 @@ foreach unit {M1A M1B M2A M2B} {
 foreach load {ML1 ML2} {
     device lfc_comparator $load sg13_hv_nmos [list w $w_load l $l_load ng 1]
 }
-foreach {name model w} {MEP1 pmos 2 MEP2 pmos 2 MEN1 nmos 1 MEN2 nmos 1 MRT pmos 4
-        MZA nmos 0.5 MZB nmos 0.5 MZQA nmos 0.5 MZQB nmos 0.5
-        MO1P pmos 1 MO1N nmos 0.5 MO2P pmos 2 MO2N nmos 1 MODP pmos 1 MODN nmos 0.5} {
+foreach {name model w} [list MEP1 pmos 2 MEP2 pmos 2 MEN1 nmos 1 MEN2 nmos 1 MRT pmos $w_tail_switch \
+        MZA nmos $w_reset MZB nmos $w_reset MZQA nmos $w_reset MZQB nmos $w_reset \
+        MO1P pmos $w_inverter_p MO1N nmos $w_inverter_n MO2P pmos 2 MO2N nmos 1 \
+        MODP pmos $w_inverter_p MODN nmos $w_inverter_n] {
     device lfc_comparator $name sg13_hv_$model [dict merge [set ${model}_logic] [list w $w]]
 }
 foreach input {MRA MRB} {
