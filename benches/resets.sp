@@ -20,7 +20,7 @@ rpace pace 0 1k
 * pacer puts a breakpoint every 2 ns from 12 to 60 ns after every clock edge, so that no
 * step spans the enable and the decision. With breakpoints only 15, 25, 35 and 45 ns
 * after the edge, the converter over the lean comparator stopped with a time step too
-* small at 7 of 18 points (make study-converter), and with one every 4 ns the schematics
+* small at 10 of 18 points (make study-converter), and with one every 4 ns the schematics
 * stopped at ff_3v6_m40c.
 vpace2 pace2 0 pwl(0 0 12n 1 14n 0 16n 1 18n 0 20n 1 22n 0 24n 1 26n 0 28n 1 30n 0 32n 1
 + 34n 0 36n 1 38n 0 40n 1 42n 0 44n 1 46n 0 48n 1 50n 0 52n 1 54n 0 56n 1 58n 0 60n 1
@@ -32,10 +32,12 @@ rpace2 pace2 0 1k
 * ngspice with a time step too small at 8 of 18 points within 30 clock periods.
 vpace3 pace3 0 pulse(0 1 11n 1n 1n 1p 500n)
 rpace3 pace3 0 1k
+
 * The operating point of the converter over its extracted cells needed more than the
 * default 100 Newton iterations at ff_3v6_m40c, 100 nA, where gmin and source stepping
 * then failed (make study-converter).
 .option itl1=1000
+
 .param iph=100n
 .csparam half={vdd/2} threshold={vthresh} middle={(vreset + vthresh) / 2}
 
